@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists check test signoff corners-outside clean
+
+all: seq
+
+include scripts/seq.mk
+
+# the regular netlists and the stimulus are committed; this target writes them again
+netlists:
+	$(PYTHON) scripts/write_netlists.py
+	$(PYTHON) -m fri5t.program benches/stimulus
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+fri5t column stored-0 hold
+.include ../cells/fri5t_column.spice
+
+.option gmin=1e-15 $ the default 1e-12 S across every junction is larger than the leakage that holds Q
+
+* supplies and strobes
+vdd vdd 0 {vdd}
+vwll vwll 0 0.2
+vdis dis 0 {vdd}
+vread read 0 0
+vsae sae 0 0
+vwen wen 0 0
+vd d 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+
+Xcolumn bl vwll vwll vwll vwll vwll vwll vwll vwll vwll vwll vwll vwll vwll vwll vwll vwll read dis sae wen d trim0 trim1 q vdd 0 fri5t_column
+
+* every cell storing 0
+.nodeset v(xcolumn.xcell0.q)=0 v(xcolumn.xcell1.q)=0 v(xcolumn.xcell2.q)=0 v(xcolumn.xcell3.q)=0 v(xcolumn.xcell4.q)=0 v(xcolumn.xcell5.q)=0 v(xcolumn.xcell6.q)=0 v(xcolumn.xcell7.q)=0 v(xcolumn.xcell8.q)=0 v(xcolumn.xcell9.q)=0 v(xcolumn.xcell10.q)=0 v(xcolumn.xcell11.q)=0 v(xcolumn.xcell12.q)=0 v(xcolumn.xcell13.q)=0 v(xcolumn.xcell14.q)=0 v(xcolumn.xcell15.q)=0
+.nodeset v(xcolumn.xcell0.x)={vdd} v(xcolumn.xcell1.x)={vdd} v(xcolumn.xcell2.x)={vdd} v(xcolumn.xcell3.x)={vdd} v(xcolumn.xcell4.x)={vdd} v(xcolumn.xcell5.x)={vdd} v(xcolumn.xcell6.x)={vdd} v(xcolumn.xcell7.x)={vdd} v(xcolumn.xcell8.x)={vdd} v(xcolumn.xcell9.x)={vdd} v(xcolumn.xcell10.x)={vdd} v(xcolumn.xcell11.x)={vdd} v(xcolumn.xcell12.x)={vdd} v(xcolumn.xcell13.x)={vdd} v(xcolumn.xcell14.x)={vdd} v(xcolumn.xcell15.x)={vdd}
+
+.control
+set num_threads=1
+op
+
+* highest Q, and the state check
+let qmax = 0
+let wrong = 0
+let supply = v(vdd)
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let qcell = v(xcolumn.xcell{$i}.q)
+  let xcell = v(xcolumn.xcell{$i}.x)
+  if qcell > qmax
+    let qmax = qcell
+  end
+  if qcell > supply/2
+    let wrong = 1
+  end
+  if xcell < 0.9*supply
+    let wrong = 1
+  end
+end
+
+if wrong > 0
+  let qmax = 9.99
+end
+echo "q0_max_v = $&qmax"
+.endc
+
+.end

@@ -1,0 +1,115 @@
+Design notes
+============
+
+Cell hold window
+----------------
+
+A stored 0 has no pull-down. It is held by the leakage of the access device MA into the grounded bit
+line, which must exceed the off current of the feedback device MF and the junction leakage on Q. The
+currents below were simulated with the kit's models, gmin at 1e-15 and junction areas given, with MA's
+source (the bit line) grounded and MF's gate at VDD.
+
+First sweep, MA of W = 1 um and MF of W = 0.42 um (pA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - MA, Q 0.1 V, WL 0
+     - MA, Q 0.1 V, WL 0.2 V
+     - MF L 0.25
+     - MF L 0.35
+     - MF L 0.5
+     - MF L 1.0
+   * - fs, 85 C, 1.98 V
+     - 0.65
+     - 16.6
+     - 124
+     - 7.9
+     - 1.22
+     - 1.78
+   * - tt, 85 C, 1.8 V
+     - 1.25
+     - 67.3
+     - 13.3
+     - 1.55
+     - 0.50
+     - 0.71
+
+MA at a grounded word line reaches a ratio of 5 over MF only at a width of about 4 um, which would
+double the bit-line capacitance. An nfet gains about a decade of leakage for every 90 mV of gate bias at
+85 C, so the word lines idle at 0.2 V on the supply pin VWLL, to which the word-line drivers pull down.
+The same bias is referred to Q, so a Q that rises turns MA off toward the bit line when the bit line is
+high, and the idle level costs little standby current.
+
+Chosen sizes, MA 1.5/0.15 and MF 1.68/1 (pA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - MA, Q 0.1 V, WL 0
+     - MA, Q 0.1 V, WL 0.2 V
+     - MA, Q 0.2 V, WL 0
+     - MA, Q 0.2 V, WL 0.2 V
+     - MF off, Q 0.1 V
+     - MF off, Q 0.2 V
+   * - fs, 85 C, 1.98 V
+     - 1.28
+     - 47.2
+     - 1.52
+     - 60.9
+     - 0.79
+     - 0.70
+   * - tt, 85 C, 1.8 V
+     - 2.63
+     - 151.8
+     - 3.28
+     - 195.6
+     - 0.66
+     - 0.64
+
+The hold ratio at fs, 85 C, 1.98 V and Q of 0.1 V is 60 with VWLL at 0.2 V, against 1.6 with the word
+line grounded. Under continuous writes of 1 to another row of the column, the bit line is high for
+about 6 ns of each 10 ns. At fs, 85 C, 1.98 V and Q of 0.2 V, MA takes 60.9 pA out of Q with the bit line
+grounded and lets 1.16 pA in with it at VDD. Weighted 0.4 and 0.6, less MF's 0.70 pA, 23.0 pA flows out
+of Q, so the 0 holds. The hold bench at the simulator's default gmin gives 2.4 mV at fs, 85 C, 1.98 V,
+against 0.76 mV with gmin lowered.
+
+Failures and fixes
+------------------
+
+Cold hold
+   With MA of W = 1 um and MF of 0.84/0.5, a stored 0 rose to 0.29 V at ss and fs, 0 C, 1.98 V. At 0 C
+   MF's off current is almost all gate-induced drain leakage (0.75 pA at 1.98 V), which barely falls with
+   temperature, while MA's leakage at a 0.2 V word line falls to 0.12 pA. MF became 1.68/1 and MA
+   1.5/0.15, which brings the worst case to 35 mV. The pfet's drain leakage jumps between the kit's size
+   bins (0.17 to 2.5 pA over the sizes swept), so mismatch and extraction must recheck it.
+
+Write 1 at fs_cold
+   With MN of 1/0.15 and MP and MC of 0.42/0.35, the cell's inverter tripped at 0.713 V, against a
+   threshold-dropped 1 of 0.85 to 0.87 V. MP and MC became 0.5 um long and MN 1.5 um wide, which puts the
+   trip at 0.667 V and the margin at 203 mV.
+
+Word line closed late at ss_cold
+   The word line closed 5.06 ns after tick 0, after READ had started to fall. The falling-edge flip-flop,
+   an ``or2_0`` driving the interlock gates and the decoder each took about a third. A buffer on WLEN
+   inside the decoder and wider devices on the closing path brought it to 4.93 ns.
+
+Isolation cell in the sequencer
+   abc mapped the WLEN gate to ``sky130_fd_sc_hd__lpflow_inputiso1p_1``, a cell of the kit's low-power
+   set. The mapping now excludes the ``lpflow`` and ``probe`` cells.
+
+Clock gate unknown to the parser
+   ``read_slang`` stopped on the instance of ``sky130_fd_sc_hd__dlclkp_1``. The Yosys script reads the
+   typical Liberty as a library first, so the cell is a black box that survives mapping. The script
+   asserts exactly one clock gate.
+
+Sequencer cells missing from the decks
+   The decks include the sequencer's SPICE netlist as it is, and the kit cells inside it were not defined
+   in the run. The converter now appends the kit's definitions of the cells that the netlist uses, so the
+   netlist stands alone.
+
+Whole-macro run time
+   A 64 ns access run of the whole macro took 134 s of analysis with the default sparse solver, 60% of
+   it in device evaluation. KLU brought it to 93 s, so every deck runs with ``.option klu``.

@@ -1,0 +1,1 @@
+"""Measurement and build helpers of the fri5t SRAM macro."""

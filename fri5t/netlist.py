@@ -1,0 +1,336 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+POWER_PINS = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+CONSTANTS = {"0": "VGND", "1": "VPWR"}
+
+TOKEN = re.compile(
+    r"""
+    (?P<space>\s+)
+  | (?P<escaped>\\\S+)
+  | (?P<number>\d*'[sS]?[bBhHdDoO][0-9a-fA-FxXzZ_]+|\d+)
+  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
+  | (?P<symbol>[().,;:\[\]{}=])
+    """,
+    re.VERBOSE,
+)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_spice_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set and no cell SPICE was given")
+    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def read_subckt_pins(path):
+    pins = {}
+    lines = Path(path).read_text().splitlines()
+    i = 0
+    while i < len(lines):
+        words = lines[i].split()
+        i += 1
+        if not words or words[0].lower() != ".subckt":
+            continue
+
+        # continuation lines
+        while i < len(lines) and lines[i].startswith("+"):
+            words += lines[i][1:].split()
+            i += 1
+
+        pins[words[1]] = [w for w in words[2:] if "=" not in w]
+    return pins
+
+
+def read_subckt_text(path, names):
+    """Definitions of the named cells, as the cell SPICE has them."""
+    found = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in names:
+            current = [line]
+            found[words[1]] = current
+        elif current is not None:
+            current.append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise NetlistError("no definition of " + ", ".join(missing))
+    return "\n".join("\n".join(found[name]) for name in sorted(names)) + "\n"
+
+
+def strip_comments(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.DOTALL)
+    return re.sub(r"//[^\n]*", " ", text)
+
+
+def tokenize(text):
+    tokens = []
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            line = text.count("\n", 0, position) + 1
+            raise NetlistError(f"unreadable text at line {line}: {text[position:position + 20]!r}")
+        position = match.end()
+        if match.lastgroup != "space":
+            tokens.append((match.lastgroup, match.group()))
+    return tokens
+
+
+class Parser:
+    def __init__(self, tokens):
+        self.tokens = tokens
+        self.index = 0
+
+    def peek(self):
+        if self.index >= len(self.tokens):
+            return (None, None)
+        return self.tokens[self.index]
+
+    def take(self, expected=None):
+        if self.index >= len(self.tokens):
+            raise NetlistError("netlist ends early")
+        kind, value = self.tokens[self.index]
+        if expected is not None and value != expected:
+            raise NetlistError(f"expected {expected!r}, found {value!r}")
+        self.index += 1
+        return kind, value
+
+    def identifier(self):
+        kind, value = self.take()
+        if kind == "escaped":
+            return value[1:]
+        if kind != "name":
+            raise NetlistError(f"expected a name, found {value!r}")
+        return value
+
+    def range_bounds(self):
+        self.take("[")
+        high = int(self.take()[1])
+        self.take(":")
+        low = int(self.take()[1])
+        self.take("]")
+        return high, low
+
+    def net(self):
+        kind, value = self.peek()
+        if kind == "number":
+            self.take()
+            bits = value.split("'")[-1][1:].replace("_", "")
+            if len(bits) != 1 or bits not in CONSTANTS:
+                raise NetlistError(f"constant {value} cannot be mapped to one node")
+            return CONSTANTS[bits]
+        if value == "{":
+            raise NetlistError("concatenated connections are not supported")
+        name = self.identifier()
+        if self.peek()[1] == "[":
+            self.take("[")
+            bit = self.take()[1]
+            if self.peek()[1] == ":":
+                raise NetlistError(f"part select of {name} cannot be mapped to one node")
+            self.take("]")
+            name = f"{name}[{bit}]"
+        return name
+
+
+def parse_module(text):
+    parser = Parser(tokenize(strip_comments(text)))
+    modules = []
+    while parser.peek()[0] is not None:
+        parser.take("module")
+        name = parser.identifier()
+        ports = []
+        if parser.peek()[1] == "(":
+            parser.take("(")
+            while parser.peek()[1] != ")":
+                ports.append(parser.identifier())
+                if parser.peek()[1] == ",":
+                    parser.take(",")
+            parser.take(")")
+        parser.take(";")
+
+        widths = {}
+        directions = {}
+        instances = []
+        aliases = []
+        while True:
+            keyword = parser.peek()[1]
+            if keyword is None:
+                raise NetlistError(f"module {name} has no endmodule")
+            if keyword == "endmodule":
+                parser.take()
+                break
+
+            # declarations
+            if keyword in ("input", "output", "inout", "wire"):
+                parser.take()
+                bounds = parser.range_bounds() if parser.peek()[1] == "[" else None
+                while True:
+                    signal = parser.identifier()
+                    if bounds is not None:
+                        widths[signal] = bounds
+                    if keyword != "wire":
+                        directions[signal] = keyword
+                    if parser.peek()[1] != ",":
+                        break
+                    parser.take(",")
+                parser.take(";")
+                continue
+
+            # aliases
+            if keyword == "assign":
+                parser.take()
+                left = parser.net()
+                parser.take("=")
+                right = parser.net()
+                parser.take(";")
+                aliases.append((left, right))
+                continue
+
+            # cell instances
+            cell = parser.identifier()
+            instance = parser.identifier()
+            parser.take("(")
+            pins = {}
+            while parser.peek()[1] != ")":
+                parser.take(".")
+                pin = parser.identifier()
+                parser.take("(")
+                pins[pin] = parser.net()
+                parser.take(")")
+                if parser.peek()[1] == ",":
+                    parser.take(",")
+            parser.take(")")
+            parser.take(";")
+            instances.append((cell, instance, pins))
+
+        for port in ports:
+            if port in widths:
+                raise NetlistError(f"port {port} of {name} is a bus; only scalar ports are supported")
+            if port not in directions:
+                raise NetlistError(f"port {port} of {name} has no direction")
+        modules.append({"name": name, "ports": ports, "instances": instances, "aliases": aliases})
+    if not modules:
+        raise NetlistError("no module found")
+    return modules
+
+
+def merge_aliases(ports, aliases):
+    parent = {}
+
+    def find(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    fixed = set(ports) | set(CONSTANTS.values())
+    for left, right in aliases:
+        a, b = find(left), find(right)
+        if a == b:
+            continue
+        if a in fixed and b in fixed:
+            raise NetlistError(f"assign joins {left} and {right}, which are both ports or rails")
+        if a in fixed:
+            parent[b] = a
+        else:
+            parent[a] = b
+    return find
+
+
+def spice_node(name):
+    node = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    if not node or node[0].isdigit():
+        node = "n" + node
+    return node
+
+
+def convert(verilog_text, kit_pins, top=None):
+    modules = parse_module(verilog_text)
+    if top is None:
+        if len(modules) != 1:
+            raise NetlistError("several modules found; name the top one")
+        module = modules[0]
+    else:
+        matching = [m for m in modules if m["name"] == top]
+        if not matching:
+            raise NetlistError(f"module {top} not found")
+        module = matching[0]
+
+    find = merge_aliases(module["ports"], module["aliases"])
+    nodes = {}
+
+    def node_of(net):
+        net = find(net)
+        if net in CONSTANTS.values():
+            return net
+        node = spice_node(net)
+        other = nodes.setdefault(node, net)
+        if other != net:
+            raise NetlistError(f"nets {other} and {net} both become node {node}")
+        return node
+
+    ports = [node_of(p) for p in module["ports"]]
+    for rail in ("VPWR", "VGND"):
+        if rail in nodes:
+            raise NetlistError(f"net name {rail} clashes with a supply")
+
+    lines = [f".subckt {module['name']} {' '.join(ports)} VPWR VGND"]
+    for cell, instance, pins in module["instances"]:
+        if cell not in kit_pins:
+            raise NetlistError(f"cell {cell} (instance {instance}) is not in the cell SPICE")
+        order = kit_pins[cell]
+        for pin in pins:
+            if pin not in order or pin in POWER_PINS:
+                raise NetlistError(f"pin {pin} of {cell} (instance {instance}) has no SPICE port")
+        connections = []
+        for pin in order:
+            if pin in POWER_PINS and pin not in pins:
+                connections.append(POWER_PINS[pin])
+            elif pin in pins:
+                connections.append(node_of(pins[pin]))
+            else:
+                raise NetlistError(f"pin {pin} of {cell} (instance {instance}) is not connected")
+        lines.append(f"X{spice_node(instance)} {' '.join(connections)} {cell}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(
+        prog="python3 -m fri5t.netlist",
+        description="Write a mapped sky130_fd_sc_hd Verilog netlist as a SPICE subcircuit.",
+    )
+    arguments.add_argument("verilog")
+    arguments.add_argument("spice")
+    arguments.add_argument("--cells", help="cell SPICE library (default: the kit's sky130_fd_sc_hd)")
+    arguments.add_argument("--top", help="module to convert when the file holds several")
+    options = arguments.parse_args(argv)
+
+    # the kit cells' own definitions follow, so the netlist stands alone in any deck
+    try:
+        library = options.cells or kit_spice_path()
+        kit_pins = read_subckt_pins(library)
+        text = convert(Path(options.verilog).read_text(), kit_pins, options.top)
+        used = {line.split()[-1] for line in text.splitlines() if line.startswith("X")}
+        text += read_subckt_text(library, used)
+    except (NetlistError, OSError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    Path(options.spice).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.spice).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

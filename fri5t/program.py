@@ -1,0 +1,173 @@
+"""Cycle programs of the macro testbenches and the stimulus they need.
+
+Times are those of the stimulus sources. The bench clock rises at 1.25 ns
+and every 2.5 ns after. Reset is released at 5 ns and en rises at 7.5 ns,
+so the first cycle starts at the clock edge of 8.75 ns and every cycle
+after it follows 10 ns later while en stays high.
+"""
+
+import argparse
+import pathlib
+
+TICK = 2.5e-9
+CYCLE = 4 * TICK
+FIRST_EDGE = 1.25e-9
+RESET_RELEASE = 5e-9
+EN_RISE = 7.5e-9
+START = 8.75e-9
+EDGE = 100e-12
+WORDS = 16
+BITS = 16
+
+# address and data change here, after DIS of the previous cycle has risen
+SETUP = 1.75e-9
+
+
+def checkerboard(address, inverse=False):
+    """Word of the checkerboard: bit j of word n is (n + j) mod 2."""
+    return [((address + bit) % 2) ^ int(inverse) for bit in range(BITS)]
+
+
+def march():
+    ops = [("write", n, checkerboard(n)) for n in range(WORDS)]
+    ops += [("read", n, checkerboard(n)) for n in range(WORDS)]
+    ops += [("write", n, checkerboard(n, True)) for n in range(WORDS)]
+    ops += [("read", n, checkerboard(n, True)) for n in range(WORDS)]
+    return ops
+
+
+def access():
+    # column 15 reads 1 from word 0 and 0 from word 1
+    zero, one = checkerboard(0), checkerboard(1)
+    return [("write", 0, zero), ("write", 1, one), ("read", 0, zero),
+            ("read", 1, one), ("read", 0, zero)]
+
+
+def supply():
+    ops = [("write", n, checkerboard(n)) for n in range(WORDS)]
+    return ops + [("read", n, checkerboard(n)) for n in range(WORDS)]
+
+
+def standby():
+    ones, zeros = [1] * BITS, [0] * BITS
+    ops = [("write", n, ones) for n in range(WORDS)] + [("stop", STOP_CYCLES)]
+    return ops + [("write", n, zeros) for n in range(WORDS)] + [("stop", STOP_CYCLES)]
+
+
+PROGRAMS = {"march": march, "access": access, "supply": supply, "standby": standby}
+STOP_CYCLES = 500
+
+
+def cycle_start(index):
+    return START + index * CYCLE
+
+
+def cycles(ops):
+    """One entry a cycle: the op, or None for a cycle with en low.
+
+    A stop of n cycles keeps en low throughout, runs the clock in its first
+    and last cycle and stops it in between, so the macro is idle for a whole
+    cycle before the clock stops and before it starts again.
+    """
+    slots, running = [], []
+    for op in ops:
+        if op[0] == "stop":
+            slots += [None] * op[1]
+            running += [True] + [False] * (op[1] - 2) + [True]
+        else:
+            slots.append(op)
+            running.append(True)
+    return slots, running
+
+
+def stopped_windows(ops):
+    """Start and end of each span with the clock stopped, in source time."""
+    slots, running = cycles(ops)
+    windows, begin = [], None
+    for index, on in enumerate(running + [True]):
+        if not on and begin is None:
+            begin = cycle_start(index)
+        if on and begin is not None:
+            windows.append((begin, cycle_start(index)))
+            begin = None
+    return windows
+
+
+def stop_time(ops):
+    return cycle_start(len(cycles(ops)[0])) + 2 * TICK
+
+
+def clock(ops):
+    """A running clock as PULSE, or a PWL of the ticks of the running cycles."""
+    slots, running = cycles(ops)
+    if all(running):
+        return "Vclk clk_src 0 PULSE(0 {vdd} 1.2n 100p 100p 1.15n 2.5n)"
+    points = [(0.0, 0)]
+    rise = FIRST_EDGE
+    while rise < stop_time(ops):
+        index = int((rise - START + CYCLE / 2) // CYCLE) if rise >= START else -1
+        if index < 0 or index >= len(running) or running[index]:
+            points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1),
+                       (rise + TICK / 2 - EDGE / 2, 1), (rise + TICK / 2 + EDGE / 2, 0)]
+        rise += TICK
+    return _pwl("clk", "clk_src", points)
+
+
+def _pwl(name, node, points):
+    pairs = [f"{time * 1e9:.2f}n {'{vdd}' if level else '0'}" for time, level in points]
+    rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return f"V{name} {node} 0 PWL(" + "\n+ ".join(rows) + ")"
+
+
+def _levels(values):
+    """PWL corners of a signal that takes values[k] from cycle k's setup time."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            when = cycle_start(index) - SETUP
+            points += [(when, values[index - 1]), (when + EDGE, values[index])]
+    return points
+
+
+def stimulus(ops):
+    """ngspice sources for clock, address, data, we and en of a cycle program.
+
+    Address and data hold their last value through cycles with en low.
+    """
+    slots, running = cycles(ops)
+    held, address, word = [], 0, [0] * BITS
+    for slot in slots:
+        if slot is not None:
+            address = slot[1]
+            word = slot[2] if slot[0] == "write" else word
+        held.append((address, word, slot))
+    lines = [clock(ops)]
+    for bit in range(4):
+        lines.append(_pwl(f"a{bit}", f"a{bit}_src", _levels([(a >> bit) & 1 for a, w, s in held])))
+    lines.append(_pwl("we", "we_src", _levels([int(s is not None and s[0] == "write")
+                                               for a, w, s in held])))
+    for bit in range(BITS):
+        lines.append(_pwl(f"d{bit}", f"d{bit}_src", _levels([w[bit] for a, w, s in held])))
+    enable = [0] + [int(s is not None) for a, w, s in held] + [0]
+    points = [(0.0, 0)]
+    for index in range(1, len(enable)):
+        if enable[index] != enable[index - 1]:
+            when = EN_RISE if index == 1 else cycle_start(index - 1) - SETUP
+            points += [(when, enable[index - 1]), (when + EDGE, enable[index])]
+    lines.append(_pwl("en", "en_src", points))
+    lines.append(f".param tstop={stop_time(ops) * 1e9:.3f}n")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the stimulus of the macro testbenches")
+    parser.add_argument("folder", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    args.folder.mkdir(parents=True, exist_ok=True)
+    for name, program in PROGRAMS.items():
+        text = f"* generated by python3 -m fri5t.program from the {name} program\n" + stimulus(program())
+        (args.folder / f"{name}.sp").write_text(text)
+
+
+if __name__ == "__main__":
+    main()

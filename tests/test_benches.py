@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from fri5t import benches, program
+
+VDD = 1.8
+
+
+def edge(time, when, rising=True):
+    level = np.clip((time - when) / 100e-12, 0, 1) * VDD
+    return level if rising else VDD - level
+
+
+def clock(time):
+    phase = np.mod(time - program.FIRST_EDGE, program.TICK)
+    return np.where(phase < program.TICK / 2, VDD, 0.0)
+
+
+def write_access(path, zero_ns, one_ns, swap=False):
+    time = np.arange(0, program.stop_time(program.access()), 10e-12)
+    start_zero = program.cycle_start(3)
+    start_one = program.cycle_start(4)
+    q15 = edge(time, start_zero + zero_ns * 1e-9, rising=False) + edge(time, start_one + one_ns * 1e-9)
+    q15 = np.where(time < start_zero, VDD, q15)
+    q15 = np.clip(q15, 0, VDD)
+    if swap:
+        q15 = VDD - q15
+    wl = edge(time, start_zero + 1e-9) - edge(time, start_zero + 4e-9)
+    wl += edge(time, start_one + 1e-9) - edge(time, start_one + 4e-9)
+    sae = edge(time, start_zero + 2.8e-9) - edge(time, start_zero + 4e-9)
+    sae += edge(time, start_one + 2.8e-9) - edge(time, start_one + 4e-9)
+    columns = [time, clock(time), q15, wl, wl, sae, np.full_like(time, 0.7)]
+    names = "time v(clk) v(q15) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.sae) v(xmacro.bl15)"
+    np.savetxt(path / "access.dat", np.column_stack(columns), header=names, comments="")
+
+
+def test_access_worse_read_is_taken(tmp_path):
+    write_access(tmp_path, zero_ns=3.2, one_ns=3.6)
+    figures = benches.access(tmp_path, VDD)
+    assert figures["read_access_ns"] == pytest.approx(3.65, abs=0.02)
+    write_access(tmp_path, zero_ns=3.6, one_ns=3.2)
+    assert benches.access(tmp_path, VDD)["read_access_ns"] == pytest.approx(3.65, abs=0.02)
+
+
+def test_access_counts_from_tick_zero(tmp_path):
+    # the 50% point of a 100 ps ramp lies 50 ps after its start
+    write_access(tmp_path, zero_ns=1.8, one_ns=1.7)
+    assert benches.access(tmp_path, VDD)["read_access_ns"] == pytest.approx(1.85, abs=0.02)
+
+
+def test_access_swapped_data_fails(tmp_path):
+    # a pin that rises where it should fall gives no access time at all
+    write_access(tmp_path, zero_ns=3.2, one_ns=3.6, swap=True)
+    with pytest.raises(benches.MeasureError):
+        benches.access(tmp_path, VDD)
+
+
+def test_missing_data_prints_failing_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert benches.main(["access"]) == 1
+    assert "read_access_ns = 99" in capsys.readouterr().out
+
+
+def word_lines(time, slots, opened):
+    """Word-line waveforms in which each cycle opens the lines that opened(slot) names."""
+    lines = [np.full_like(time, 0.2) for _ in benches.WORDS]
+    for index, slot in enumerate(slots):
+        start = program.cycle_start(index)
+        pulse = edge(time, start + 1e-9) - edge(time, start + 4e-9)
+        for word in opened(slot):
+            lines[word] = lines[word] + pulse
+    return lines
+
+
+def test_word_line_check_passes_a_good_decoder():
+    slots, _ = program.cycles(program.march())
+    time = np.arange(0, program.stop_time(program.march()), 20e-12)
+    lines = word_lines(time, slots, lambda slot: [slot[1]])
+    assert benches.check_word_lines(time, lines, clock(time), VDD, slots) == 0
+
+
+def test_word_line_check_catches_a_stuck_address_bit():
+    # A3 stuck low: words 8 to 15 open lines 0 to 7, which a checkerboard alone cannot see
+    slots, _ = program.cycles(program.march())
+    time = np.arange(0, program.stop_time(program.march()), 20e-12)
+    lines = word_lines(time, slots, lambda slot: [slot[1] & 7])
+    assert benches.check_word_lines(time, lines, clock(time), VDD, slots) == 2 * 32
+
+
+def test_word_line_check_catches_a_second_line():
+    slots, _ = program.cycles(program.march())
+    time = np.arange(0, program.stop_time(program.march()), 20e-12)
+    lines = word_lines(time, slots, lambda slot: [slot[1], (slot[1] + 1) % 16] if slot[1] == 5 else [slot[1]])
+    assert benches.check_word_lines(time, lines, clock(time), VDD, slots) == 4

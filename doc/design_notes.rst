@@ -113,3 +113,8 @@ Sequencer cells missing from the decks
 Whole-macro run time
    A 64 ns access run of the whole macro took 134 s of analysis with the default sparse solver, 60% of
    it in device evaluation. KLU brought it to 93 s, so every deck runs with ``.option klu``.
+
+Standby settling
+   With the clock stopped for 2 us, the lone stored-0 cell of the standby deck still drew about 1 nA,
+   falling slowly, where its operating point gives 0.02 nA. The nodes of a stopped macro settle over
+   microseconds, so each stop now lasts 5 us, and the current is averaged over its second half.

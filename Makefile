@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check test signoff corners-outside clean
+.PHONY: all flow netlists check test signoff corners-outside clean
 
 all: seq
 
@@ -11,6 +11,10 @@ include scripts/seq.mk
 netlists:
 	$(PYTHON) scripts/write_netlists.py
 	$(PYTHON) -m fri5t.program benches/stimulus
+
+# the sequencer through the stock OpenROAD flow, reused while its inputs are unchanged
+flow:
+	$(PYTHON) -m fri5t.flow
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -24,15 +24,16 @@ XMDETN DETECT SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.12 AS=0.1
 * enable delay
 XMD1N SAE_B1 SAE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ minimum, closes the latch promptly
 XMD1P SAE_B1 SAE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.24 AS=0.24 PD=2.26 PS=2.26 $ minimum, closes the latch promptly
-XMD2N SAE_D2 SAE_B1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ long, the delay outlasts a slow 1
-XMD2P SAE_D2 SAE_B1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 AD=0.24 AS=0.24 PD=2.26 PS=2.26 $ long, the delay outlasts a slow 1
-XMD3N SAE_DELAYED_B SAE_D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ long, the delay outlasts a slow 1
-XMD3P SAE_DELAYED_B SAE_D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 AD=0.24 AS=0.24 PD=2.26 PS=2.26 $ long, the delay outlasts a slow 1
-XMD4N SAE_DELAYED SAE_DELAYED_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ long, the delay outlasts a slow 1
-XMD4P SAE_DELAYED SAE_DELAYED_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 AD=0.24 AS=0.24 PD=2.26 PS=2.26 $ long, the delay outlasts a slow 1
+XMD2N SAE_D2 SAE_B1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ long, sets the wait before a 0 is taken
+XMD2P SAE_D2 SAE_B1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 AD=0.24 AS=0.24 PD=2.26 PS=2.26 $ long, sets the wait before a 0 is taken
+XMD3N SAE_DELAYED_B SAE_D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ long, sets the wait before a 0 is taken
+XMD3P SAE_DELAYED_B SAE_D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 AD=0.24 AS=0.24 PD=2.26 PS=2.26 $ long, sets the wait before a 0 is taken
+XMD4N SAE_DELAYED SAE_DELAYED_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 AD=0.12 AS=0.12 PD=1.42 PS=1.42 $ long, sets the wait before a 0 is taken
+XMD4P SAE_DELAYED SAE_DELAYED_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 AD=0.24 AS=0.24 PD=2.26 PS=2.26 $ long, sets the wait before a 0 is taken
 
 * latch input
-* a 1 is taken as soon as detect rises, but a 0 only once the delayed SAE has given sense time to fall, so a repeated 1 does not glitch Q
+* a 1 is taken as soon as detect rises, but a 0 only once the delayed SAE has given sense time to fall
+* a 1 slower than that delay (cold slow corners, bit line near the trip) still dips Q for a moment
 * SAE alone closes both sides
 XMLP1 LATCH_P1 SAE_B1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 AD=0.37 AS=0.18 PD=3.1 PS=1.55 $ drives the pin driver through a stack of three
 XMLP2 LATCH_P2 SAE_DELAYED_B LATCH_P1 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 AD=0.18 AS=0.18 PD=1.55 PS=1.55 $ drives the pin driver through a stack of three

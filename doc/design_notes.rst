@@ -118,3 +118,67 @@ Standby settling
    With the clock stopped for 2 us, the lone stored-0 cell of the standby deck still drew about 1 nA,
    falling slowly, where its operating point gives 0.02 nA. The nodes of a stopped macro settle over
    microseconds, so each stop now lasts 5 us, and the current is averaged over its second half.
+
+Sense latch stuck near 0.7 V
+   An always-on keeper fought the latch's three-high input stack, so the latch never took a 1. The
+   keeper is now switched off while the latch input is open.
+
+Sense through-current
+   The nfet pull-up of the sense node is weak only near mid-rail and drew about 55 uA a unit once the
+   node was low. A shared pfet of 0.42/4 in series caps it at about 3 uA.
+
+Cascode in the sense input
+   The node between a cascode and the input device charged to about 1.07 V while the bit line developed
+   and had to discharge before the sense node could move, so a 1 at 0.75 V was missed at ss_cold. The
+   cascode was removed.
+
+Dynamic detector
+   A dynamic detector behind the sense node coupled up to 0.35 V during a read of 0, and its threshold
+   at ss_cold (about 1.0 V) lay too close to the 1.08 V restore level of the nfet pull-up. A static
+   skewed inverter is used.
+
+Read of 0 at ss_cold
+   A read of 0 took 0.84 ns from SAE because every stage of the enable delay was long. The first stage,
+   which also closes the latch, is back to minimum length, and the delayed enable is out of the path that
+   takes a 1.
+
+Open: slow sense at the cold corners
+   The trip sits at 0.56 to 0.64 V, above the 0.35 to 0.55 V aimed at, and a bit line only 120 mV above it
+   is not resolved within the 1.25 ns SAE pulse at ss_cold. A wider input device saved 0.05 ns but put
+   3 fF on the bit line. The DC margin that the margin bench prints is therefore larger than the margin
+   that a read at ss_cold can use. Q also dips briefly on a repeated 1 at fs_cold and ss_cold, because a 1
+   is detected later than the latch waits before it takes a 0.
+
+Open: trim range
+   The current cap of the pull-up saturates above code 1 at tt and at the hot corners, so codes 1 to 3
+   give nearly the same trip there, and at 1.8 V and 25 C every code reads the pattern at every corner
+   tried. The trim acts only at the cold corners.
+
+Delay cells on the sequencer's ports
+   The flow's port buffering picked ``clkdlybuf4s15_1``, about 0.4 ns on every port including SAE. The
+   flow now buffers ports with ``buf_4``.
+
+SAE slowed by hold repair
+   With an output delay on ``sae``, repair added a delay cell to fix a hold check that has no meaning for
+   a forwarded clock. SAE is now a generated clock on its port with no output delay.
+
+Half-cycle paths of the routed sequencer
+   The falling edge reached the falling-edge flip-flops about 60 ps before the rising edge reached their
+   sources, so both half-cycle paths missed by 20 to 50 ps at the slow corner. A ``clkbuf_2`` ahead of the
+   two falling-edge flip-flops gives them 0.135 and 0.185 ns of slack.
+
+Reset release
+   Removal of ``rst_n`` failed by 0.31 ns at the slow corner, because the removal time of ``dfrtp`` there
+   is 0.83 ns. Reset is released only while ``en`` is low, when every register's next state is its reset
+   value, so removal is waived and recovery is bounded by one tick. The datasheet must state the rule.
+
+Open: clock gate without reset
+   The latch inside ``sky130_fd_sc_hd__dlclkp_1`` has no reset. If the clock is high at power-up, SAE is
+   unknown through the first high phase while reset is held, which in silicon could be a stray sense
+   pulse. The reset test starts the clock low.
+
+Open: SAE in the routed sequencer
+   The flow's clock tree puts two ``clkbuf_8`` stages ahead of the clock gate and a ``buf_4`` after it, so
+   SAE rises 1.02 ns after ``clk`` at its slow corner. The decks use the Yosys netlist, in which the gate
+   drives SAE directly (about 0.2 ns). The routed netlist would add about 0.8 ns to the read access at
+   ss_cold.

@@ -45,8 +45,8 @@ Findings of the first review
      - serious
      - ``en`` low for one whole cycle before the clock stops or reset is asserted. Every cycle is back at
        idle by tick 3.
-     - ``standby`` enters standby that way. The sequencer's bench, which checks the idle state at each
-       allowed stop, is not built yet.
+     - ``standby`` enters standby that way, and ``sequencer`` checks the idle state at each allowed stop
+       (27 stops, clock held up to 100 ns).
    * - R5
      - ngspice's default gmin puts about 2 pA across each junction at 1.98 V, more than the leakage that
        holds a stored 0.
@@ -64,7 +64,7 @@ Findings of the first review
        the slow corner.
      - minor
      - One-hot phase register, each falling-edge flip-flop fed straight from a rising-edge one.
-     - The ``flow`` bench is not built yet.
+     - ``flow``: the two half-cycle paths have 0.135 and 0.185 ns of slack at the slow corner.
    * - R8
      - Under continuous access to another row the bit line is grounded for only part of each cycle.
      - minor
@@ -101,7 +101,9 @@ Cases of the second review
        at ``ss_cold``.
      - serious
      - Simulate the routed netlist with its extracted wires in ``access``, ``margin`` and ``march``.
-     - Not built yet: the OpenROAD flow does not exist, so the decks use the Yosys netlist.
+     - Still open. The routed sequencer puts SAE 1.02 ns after ``clk`` at the flow's slow corner, about
+       0.8 ns later than the Yosys netlist that the decks use, which would take the read access at
+       ``ss_cold`` over 4 ns. It stays on the pending list.
    * - C3
      - Trimming each sample at its own corner hides a chip whose one static code misses 120 mV at the
        other end of its supply and temperature range.
@@ -127,4 +129,5 @@ Cases of the second review
      - minor
      - A cycle starts at the first rising edge with ``en`` high, at least four ticks after the previous
        start.
-     - The sequencer's bench, with starts after idle periods of every length modulo four, is not built yet.
+     - ``sequencer``, with restarts after 0 to 7 idle ticks after reads and writes and en pulses inside a
+       cycle.

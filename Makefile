@@ -1,13 +1,17 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all flow netlists check test signoff corners-outside clean
+.PHONY: all deps flow netlists check test signoff clean
 
-all: seq
+all: deps seq seq-routed
+
+# python packages of the benches and tests
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
 include scripts/seq.mk
 
-# the regular netlists and the stimulus are committed; this target writes them again
+# the regular netlists and the stimulus are committed, and this target writes them again
 netlists:
 	$(PYTHON) scripts/write_netlists.py
 	$(PYTHON) -m fri5t.program benches/stimulus

@@ -177,8 +177,16 @@ Open: clock gate without reset
    unknown through the first high phase while reset is held, which in silicon could be a stray sense
    pulse. The reset test starts the clock low.
 
-Open: SAE in the routed sequencer
-   The flow's clock tree puts two ``clkbuf_8`` stages ahead of the clock gate and a ``buf_4`` after it, so
-   SAE rises 1.02 ns after ``clk`` at its slow corner. The decks use the Yosys netlist, in which the gate
-   drives SAE directly (about 0.2 ns). The routed netlist would add about 0.8 ns to the read access at
-   ss_cold.
+SAE in the routed sequencer
+   The flow's clock tree put two ``clkbuf_8`` stages ahead of the clock gate and a ``buf_4`` port buffer
+   after it, so SAE rose 1.02 ns after ``clk`` at the flow's slow corner, against about 0.2 ns in the
+   Yosys netlist. The hook after the tree moves the gate's clock pin onto the ``clk`` net, deletes the
+   tree buffers and the port buffer left on that branch, and sizes the gate to ``dlclkp_4``, which gives
+   0.49 ns at the slow corner (0.10 ns of it the input edge) and 0.16 ns at the fast. The decks now
+   simulate the routed netlist with its net capacitances from the flow's SPEF. Its strobe registers sit
+   behind three tree stages, so the word line opens 0.6 ns later at ss_cold than with the Yosys netlist.
+
+Routed netlist conversion
+   The clock tree's dummy load (a ``clkinv_1``) has no output net, and OpenROAD writes ports sorted by
+   name. The converter reads pin directions from the kit's LEF and gives an open output its own node, and
+   takes the port order from the Yosys netlist. An open input still fails.

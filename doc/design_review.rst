@@ -100,10 +100,11 @@ Cases of the second review
      - The routed sequencer adds clock-tree and port buffers that the Yosys netlist lacks, about 0.45 ns
        at ``ss_cold``.
      - serious
-     - Simulate the routed netlist with its extracted wires in ``access``, ``margin`` and ``march``.
-     - Still open. The routed sequencer puts SAE 1.02 ns after ``clk`` at the flow's slow corner, about
-       0.8 ns later than the Yosys netlist that the decks use, which would take the read access at
-       ``ss_cold`` over 4 ns. It stays on the pending list.
+     - The decks simulate the flow's routed netlist with its extracted wire capacitance, and the clock
+       gate is fed from the clock pin with no tree stage ahead of it.
+     - ``access``, ``margin``, ``march``, ``supply`` and ``standby`` simulate the routed netlist with its
+       SPEF capacitances. The flow's hook takes the tree buffers off the clock gate, so SAE follows
+       ``clk`` by 0.49 ns at the flow's slow corner instead of 1.02 ns.
    * - C3
      - Trimming each sample at its own corner hides a chip whose one static code misses 120 mV at the
        other end of its supply and temperature range.

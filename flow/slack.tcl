@@ -11,6 +11,21 @@ write_sdc -no_timestamp $::env(SEQUENCER_SESSION_SDC)
 puts "setup_slack_ns = [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [worst_slack -min]]"
 
+# sense enable
+# Rise of clk to sae, late and early, with the derates. OpenSTA keeps the forwarded clock's
+# arrival at the port under the tag of sense_enable.
+set sense_vertex [lindex [[sta::get_port_pin_error port sae] vertices] 0]
+foreach side {max min} {
+  set paths [$sense_vertex path_iterator rise $side]
+  while {[$paths has_next]} {
+    set path [$paths next]
+    if {[lindex [$path tag] 3] eq "sense_enable"} {
+      puts "sae_rise_${side}_ns = [format %.4f [expr {[$path arrival] * 1e9}]]"
+    }
+  }
+  $paths finish
+}
+
 # nets left without wires
 set unrouted 0
 foreach net [[ord::get_db_block] getNets] {

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -28,6 +29,33 @@ def kit_spice_path():
     if not root:
         raise NetlistError("PDK_ROOT is not set and no cell SPICE was given")
     return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_lef_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set and no cell LEF was given")
+    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def read_output_pins(path):
+    """Output pins of each cell, from the kit's LEF."""
+    outputs = {}
+    cell = pin = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            cell = words[1]
+            outputs[cell] = set()
+        elif len(words) >= 2 and words[0] == "PIN" and cell is not None:
+            pin = words[1]
+        elif words[:2] == ["DIRECTION", "OUTPUT"] and pin is not None:
+            outputs[cell].add(pin)
+        elif len(words) >= 2 and words[0] == "END" and words[1] == pin:
+            pin = None
+    if not outputs:
+        raise NetlistError(f"no cell found in {path}")
+    return outputs
 
 
 def read_subckt_pins(path):
@@ -66,6 +94,107 @@ def read_subckt_text(path, names):
     if missing:
         raise NetlistError("no definition of " + ", ".join(missing))
     return "\n".join("\n".join(found[name]) for name in sorted(names)) + "\n"
+
+
+SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}
+SPEF_NET_SECTIONS = {"*CONN", "*CAP", "*RES", "*INDUC"}
+
+
+def spef_float(word, line_number):
+    try:
+        value = float(word)
+    except ValueError:
+        raise NetlistError(f"SPEF line {line_number}: {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise NetlistError(f"SPEF line {line_number}: {word!r} is not a finite number")
+    return value
+
+
+def read_spef(text):
+    """Design name and each net's total capacitance in farads, from a SPEF file."""
+    design = None
+    scale = None
+    names = {}
+    totals = {}
+    section = None
+    net = None
+    lines = [re.sub(r"//.*", "", line).split() for line in text.splitlines()]
+    numbered = [(number, words) for number, words in enumerate(lines, 1) if words]
+    if not numbered or numbered[0][1][0] != "*SPEF":
+        raise NetlistError("SPEF does not begin with *SPEF")
+
+    def name_of(word, number):
+        if word.startswith("*") and word[1:].isdigit():
+            if word not in names:
+                raise NetlistError(f"SPEF line {number}: {word} is not in the name map")
+            word = names[word]
+        return re.sub(r"\\(.)", r"\1", word)
+
+    for number, words in numbered:
+        keyword = words[0]
+
+        # nets
+        if net is not None:
+            if keyword == "*END":
+                if len(words) != 1:
+                    raise NetlistError(f"SPEF line {number}: text after *END")
+                total, parts = totals[net]
+                if abs(sum(parts) - total) > 1e-4 * total + 1e-9:
+                    raise NetlistError(f"SPEF net {net}: its capacitances add up to {sum(parts):g}, "
+                                       f"not to its total {total:g}")
+                net = None
+            elif keyword in SPEF_NET_SECTIONS:
+                section = keyword
+            elif keyword.startswith("*") and not keyword[1:2].isdigit() and keyword[1:2] not in ("I", "P", "N"):
+                raise NetlistError(f"SPEF line {number}: {keyword} inside net {net}")
+            elif section == "*CAP":
+                if len(words) not in (3, 4) or not words[0].isdigit():
+                    raise NetlistError(f"SPEF line {number}: garbled capacitance {' '.join(words)!r}")
+                value = spef_float(words[-1], number)
+                if value < 0:
+                    raise NetlistError(f"SPEF line {number}: negative capacitance")
+                totals[net][1].append(value)
+            continue
+
+        if keyword == "*D_NET":
+            if scale is None:
+                raise NetlistError(f"SPEF line {number}: net before *C_UNIT")
+            if len(words) != 3:
+                raise NetlistError(f"SPEF line {number}: garbled *D_NET line")
+            net = name_of(words[1], number)
+            if net in totals:
+                raise NetlistError(f"SPEF line {number}: net {net} appears twice")
+            total = spef_float(words[2], number)
+            if total < 0:
+                raise NetlistError(f"SPEF line {number}: net {net} has a negative total capacitance")
+            totals[net] = (total, [])
+            section = None
+        elif keyword == "*R_NET":
+            raise NetlistError(f"SPEF line {number}: reduced nets are not supported")
+        elif keyword == "*DESIGN":
+            design = " ".join(words[1:]).strip('"')
+        elif keyword == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_UNITS:
+                raise NetlistError(f"SPEF line {number}: unknown capacitance unit {' '.join(words[1:])!r}")
+            scale = spef_float(words[1], number) * SPEF_UNITS[words[2].upper()]
+        elif keyword in ("*NAME_MAP", "*PORTS", "*POWER_NETS", "*GROUND_NETS", "*DEFINE", "*PDEFINE"):
+            section = keyword
+        elif section == "*NAME_MAP" and keyword[1:].isdigit():
+            if len(words) != 2:
+                raise NetlistError(f"SPEF line {number}: garbled name map entry")
+            names[keyword] = words[1]
+        elif keyword.startswith("*") and not keyword[1:].isdigit():
+            section = keyword
+        elif section not in ("*PORTS", "*POWER_NETS", "*GROUND_NETS", "*DEFINE", "*PDEFINE"):
+            raise NetlistError(f"SPEF line {number}: unexpected {' '.join(words)!r}")
+
+    if net is not None:
+        raise NetlistError(f"SPEF ends inside net {net}")
+    if design is None:
+        raise NetlistError("SPEF has no *DESIGN")
+    if not totals:
+        raise NetlistError("SPEF holds no nets")
+    return design, {name: total * scale for name, (total, parts) in totals.items()}
 
 
 def strip_comments(text):
@@ -207,7 +336,8 @@ def parse_module(text):
                 parser.take(".")
                 pin = parser.identifier()
                 parser.take("(")
-                pins[pin] = parser.net()
+                if parser.peek()[1] != ")":
+                    pins[pin] = parser.net()
                 parser.take(")")
                 if parser.peek()[1] == ",":
                     parser.take(",")
@@ -255,7 +385,28 @@ def spice_node(name):
     return node
 
 
-def convert(verilog_text, kit_pins, top=None):
+def wire_loads(parasitics, find, nodes, terminals):
+    """Capacitor lines for the extracted nets, once every net has been matched to a node."""
+    names = {net: node for node, net in nodes.items()}
+    loads = {}
+    for net, capacitance in parasitics.items():
+        root = find(net)
+        if root in CONSTANTS.values():
+            raise NetlistError(f"SPEF net {net} is a supply in the netlist")
+        if root not in names:
+            raise NetlistError(f"SPEF net {net} is not in the netlist")
+        loads[names[root]] = loads.get(names[root], 0.0) + capacitance
+    missing = sorted(node for node, count in terminals.items() if count > 1 and node not in loads)
+    if missing:
+        raise NetlistError("no SPEF capacitance for net " + ", ".join(nodes[node] for node in missing))
+    lines = ["* wire loads, each net's total capacitance from the SPEF lumped to VGND (C only, no resistance or coupling)"]
+    for node, capacitance in loads.items():
+        if capacitance > 0:
+            lines.append(f"C{node} {node} VGND {capacitance * 1e15:.6g}f")
+    return lines
+
+
+def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_order=None):
     modules = parse_module(verilog_text)
     if top is None:
         if len(modules) != 1:
@@ -269,6 +420,7 @@ def convert(verilog_text, kit_pins, top=None):
 
     find = merge_aliases(module["ports"], module["aliases"])
     nodes = {}
+    terminals = {}
 
     def node_of(net):
         net = find(net)
@@ -278,7 +430,15 @@ def convert(verilog_text, kit_pins, top=None):
         other = nodes.setdefault(node, net)
         if other != net:
             raise NetlistError(f"nets {other} and {net} both become node {node}")
+        terminals[node] = terminals.get(node, 0) + 1
         return node
+
+    # OpenROAD writes the ports sorted by name, so a routed netlist takes its order from the mapped one
+    if port_order is not None:
+        if sorted(port_order) != sorted(module["ports"]):
+            raise NetlistError(f"ports {' '.join(module['ports'])} do not match the order given, "
+                               f"{' '.join(port_order)}")
+        module["ports"] = list(port_order)
 
     ports = [node_of(p) for p in module["ports"]]
     for rail in ("VPWR", "VGND"):
@@ -290,6 +450,14 @@ def convert(verilog_text, kit_pins, top=None):
         if cell not in kit_pins:
             raise NetlistError(f"cell {cell} (instance {instance}) is not in the cell SPICE")
         order = kit_pins[cell]
+
+        # taps, fill and decap
+        if all(pin in POWER_PINS for pin in order):
+            if pins:
+                raise NetlistError(f"cell {cell} (instance {instance}) has no signal pin, yet "
+                                   f"{', '.join(sorted(pins))} is connected")
+            continue
+
         for pin in pins:
             if pin not in order or pin in POWER_PINS:
                 raise NetlistError(f"pin {pin} of {cell} (instance {instance}) has no SPICE port")
@@ -299,29 +467,55 @@ def convert(verilog_text, kit_pins, top=None):
                 connections.append(POWER_PINS[pin])
             elif pin in pins:
                 connections.append(node_of(pins[pin]))
+            elif kit_outputs is not None and pin in kit_outputs.get(cell, ()):
+                connections.append(node_of(f"{instance}_{pin}_open"))
             else:
                 raise NetlistError(f"pin {pin} of {cell} (instance {instance}) is not connected")
         lines.append(f"X{spice_node(instance)} {' '.join(connections)} {cell}")
+
+    if spef is not None:
+        design, parasitics = spef
+        if design != module["name"]:
+            raise NetlistError(f"SPEF is for design {design}, the netlist for {module['name']}")
+        lines += wire_loads(parasitics, find, nodes, terminals)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def port_order_from(reference_text, verilog_text, top=None):
+    names = [module["name"] for module in parse_module(verilog_text)]
+    name = top or names[0]
+    for module in parse_module(reference_text):
+        if module["name"] == name:
+            return module["ports"]
+    raise NetlistError(f"module {name} is not in the netlist that gives the port order")
 
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(
         prog="python3 -m fri5t.netlist",
-        description="Write a mapped sky130_fd_sc_hd Verilog netlist as a SPICE subcircuit.",
+        description="Write a mapped or routed sky130_fd_sc_hd Verilog netlist as a SPICE subcircuit.",
     )
     arguments.add_argument("verilog")
     arguments.add_argument("spice")
     arguments.add_argument("--cells", help="cell SPICE library (default: the kit's sky130_fd_sc_hd)")
     arguments.add_argument("--top", help="module to convert when the file holds several")
+    arguments.add_argument("--lef", help="cell LEF for pin directions (default: the kit's sky130_fd_sc_hd)")
+    arguments.add_argument("--ports-from", help="netlist whose module of the same name gives the port order")
+    arguments.add_argument("--spef", help="extracted parasitics of a routed netlist, added as net capacitances")
     options = arguments.parse_args(argv)
 
     # the kit cells' own definitions follow, so the netlist stands alone in any deck
     try:
         library = options.cells or kit_spice_path()
         kit_pins = read_subckt_pins(library)
-        text = convert(Path(options.verilog).read_text(), kit_pins, options.top)
+        kit_outputs = read_output_pins(options.lef or kit_lef_path())
+        spef = read_spef(Path(options.spef).read_text()) if options.spef else None
+        verilog = Path(options.verilog).read_text()
+        port_order = None
+        if options.ports_from:
+            port_order = port_order_from(Path(options.ports_from).read_text(), verilog, options.top)
+        text = convert(verilog, kit_pins, options.top, spef, kit_outputs, port_order)
         used = {line.split()[-1] for line in text.splitlines() if line.startswith("X")}
         text += read_subckt_text(library, used)
     except (NetlistError, OSError) as error:

@@ -13,3 +13,19 @@ build/seq/fri5t_seq.v: rtl/fri5t_seq.sv scripts/synth_seq.ys
 
 build/seq/fri5t_seq.spice: build/seq/fri5t_seq.v fri5t/netlist.py
 	$(PYTHON) -m fri5t.netlist $< $@
+
+# routed sequencer
+FLOW_RESULTS := build/flow/results/sky130hd/fri5t_seq/base
+
+.PHONY: seq-routed
+seq-routed: build/seq/fri5t_seq.v
+	$(PYTHON) -m fri5t.flow
+	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) build/seq/fri5t_seq_routed.spice
+
+# the flow decides itself whether its run is still current, so this rule only follows its results
+build/seq/fri5t_seq_routed.v: $(FLOW_RESULTS)/6_final.odb flow/write_netlist.tcl
+	mkdir -p build/seq
+	SEQUENCER_ODB=$< SEQUENCER_NETLIST=$@ openroad -no_init -no_splash -exit flow/write_netlist.tcl > build/seq/write_netlist.log
+
+build/seq/fri5t_seq_routed.spice: build/seq/fri5t_seq_routed.v $(FLOW_RESULTS)/6_final.spef build/seq/fri5t_seq.v fri5t/netlist.py
+	$(PYTHON) -m fri5t.netlist --ports-from build/seq/fri5t_seq.v --spef $(FLOW_RESULTS)/6_final.spef $< $@

@@ -71,3 +71,233 @@ def test_command_fails_on_bad_netlist(tmp_path):
     source.write_text(MAPPED.replace("clkinv_1", "clkinv_9"))
     assert netlist.main([str(source), str(tmp_path / "pulse.spice")]) == 1
     assert not (tmp_path / "pulse.spice").exists()
+
+
+# routed netlists
+
+ROUTED = MAPPED.replace("endmodule", """\
+  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_0_0 ();
+  sky130_fd_sc_hd__fill_1 FILLER_0_0 ();
+  sky130_fd_sc_hd__decap_3 FILLER_0_1 ();
+  sky130_fd_sc_hd__diode_2 ANTENNA_1 (.DIODE(d));
+  sky130_fd_sc_hd__clkinv_1 clkload0 (.A(clk));
+endmodule""")
+
+SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "pulse"
+*VENDOR "The OpenROAD Project"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 clk
+*2 inner\[0\]
+*3 _1_
+*4 _2_
+*5 clkload0
+
+*PORTS
+clk I
+rst_n I
+d I
+q O
+
+*D_NET *1 0.0035
+*CONN
+*P clk I
+*I *4:CLK I *D sky130_fd_sc_hd__dfrtp_1
+*I *5:A I *D sky130_fd_sc_hd__clkinv_1
+*CAP
+1 clk 0.0015
+2 *4:CLK 0.0015
+3 *4:CLK *2 0.0005
+*RES
+1 clk *4:CLK 12.5
+2 clk *5:A 8.0
+*END
+
+*D_NET *2 0.0012
+*CONN
+*I *3:Y O *D sky130_fd_sc_hd__clkinv_1
+*I *4:D I *D sky130_fd_sc_hd__dfrtp_1
+*CAP
+1 *3:Y 0.0007
+2 *4:D *1 0.0005
+*RES
+1 *3:Y *4:D 20.0
+*END
+
+*D_NET d 0.0004
+*CONN
+*P d I
+*I *3:A I *D sky130_fd_sc_hd__clkinv_1
+*CAP
+1 d 0.0004
+*RES
+1 d *3:A 3.0
+*END
+
+*D_NET rst_n 0.0009
+*CONN
+*P rst_n I
+*I *4:RESET_B I *D sky130_fd_sc_hd__dfrtp_1
+*CAP
+1 rst_n 0.0009
+*RES
+1 rst_n *4:RESET_B 9.0
+*END
+
+*D_NET q 0.0006
+*CONN
+*P q O
+*I *4:Q O *D sky130_fd_sc_hd__dfrtp_1
+*CAP
+1 q 0.0006
+*RES
+1 *4:Q q 4.0
+*END
+"""
+
+
+@pytest.fixture(scope="module")
+def kit_outputs():
+    return netlist.read_output_pins(netlist.kit_lef_path())
+
+
+def routed(kit_pins, kit_outputs, spef_text=SPEF, verilog=ROUTED):
+    return netlist.convert(verilog, kit_pins, spef=netlist.read_spef(spef_text), kit_outputs=kit_outputs)
+
+
+def test_spef_totals_in_farads():
+    design, totals = netlist.read_spef(SPEF)
+    assert design == "pulse"
+    assert totals == {
+        "clk": pytest.approx(3.5e-15),
+        "inner[0]": pytest.approx(1.2e-15),
+        "d": pytest.approx(0.4e-15),
+        "rst_n": pytest.approx(0.9e-15),
+        "q": pytest.approx(0.6e-15),
+    }
+
+
+def test_spef_in_femtofarads():
+    text = SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert netlist.read_spef(text)[1]["clk"] == pytest.approx(3.5e-18)
+
+
+def test_routed_netlist_gets_one_capacitor_a_net(kit_pins, kit_outputs):
+    lines = routed(kit_pins, kit_outputs).splitlines()
+    assert lines[0] == ".subckt pulse clk rst_n d q VPWR VGND"
+    assert "Cclk clk VGND 3.5f" in lines
+    assert "Cinner_0_ inner_0_ VGND 1.2f" in lines
+    assert sum(line.startswith("C") for line in lines) == 5
+    comment = [line for line in lines if line.startswith("*")]
+    assert len(comment) == 1 and "C only" in comment[0]
+    assert lines[-1] == ".ends"
+
+
+def test_physical_only_cells_are_left_out(kit_pins, kit_outputs):
+    text = routed(kit_pins, kit_outputs)
+    assert "TAP_TAPCELL" not in text
+    assert "FILLER" not in text
+    assert "XANTENNA_1 d VGND VGND VPWR VPWR sky130_fd_sc_hd__diode_2" in text.splitlines()
+
+
+def test_physical_only_cell_with_a_connection_fails(kit_pins, kit_outputs):
+    verilog = ROUTED.replace("FILLER_0_0 ()", "FILLER_0_0 (.VPWR(d))")
+    with pytest.raises(netlist.NetlistError):
+        routed(kit_pins, kit_outputs, verilog=verilog)
+
+
+def test_open_output_gets_a_node_of_its_own(kit_pins, kit_outputs):
+    lines = routed(kit_pins, kit_outputs).splitlines()
+    assert "Xclkload0 clk VGND VGND VPWR VPWR clkload0_Y_open sky130_fd_sc_hd__clkinv_1" in lines
+    assert not any(line.startswith("Cclkload0") for line in lines)
+
+
+def test_open_input_still_fails(kit_pins, kit_outputs):
+    verilog = ROUTED.replace(".A(clk)", ".A()")
+    with pytest.raises(netlist.NetlistError):
+        routed(kit_pins, kit_outputs, verilog=verilog)
+
+
+def test_ports_keep_the_mapped_order(kit_pins, kit_outputs):
+    sorted_ports = ROUTED.replace("module pulse(clk, rst_n, d, q);", "module pulse(clk, d, q, rst_n);")
+    order = netlist.port_order_from(MAPPED, sorted_ports)
+    text = netlist.convert(sorted_ports, kit_pins, spef=netlist.read_spef(SPEF), kit_outputs=kit_outputs,
+                           port_order=order)
+    assert text.splitlines()[0] == ".subckt pulse clk rst_n d q VPWR VGND"
+    with pytest.raises(netlist.NetlistError):
+        netlist.convert(sorted_ports, kit_pins, port_order=["clk", "d", "q"])
+
+
+@pytest.mark.parametrize("end", [
+    SPEF.index("*NAME_MAP"),
+    SPEF.index("*CAP\n1 *3:Y"),
+    SPEF.index("0.0007"),
+    SPEF.index("*END\n\n*D_NET d"),
+    len(SPEF) - 5,
+], ids=["in the header", "in the connections", "in a value", "before an end", "in the last end"])
+def test_truncated_spef_fails(end):
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_spef(SPEF[:end])
+
+
+def test_spef_cut_between_nets_misses_a_net(kit_pins, kit_outputs):
+    text = SPEF[:SPEF.index("*D_NET q")]
+    assert "q" not in netlist.read_spef(text)[1]
+    with pytest.raises(netlist.NetlistError, match="no SPEF capacitance"):
+        routed(kit_pins, kit_outputs, spef_text=text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("*D_NET *1 0.0035", "*D_NET *1 0.00x5"),
+    ("*D_NET *1 0.0035", "*D_NET *1"),
+    ("*D_NET *1 0.0035", "*D_NET *1 0.0045"),
+    ("*D_NET *1 0.0035", "*D_NET *9 0.0035"),
+    ("*D_NET d 0.0004", "*D_NET *1 0.0004"),
+    ("*D_NET d 0.0004", "*D_NET d -0.0004"),
+    ("1 clk 0.0015", "1 clk 0.0015e"),
+    ("1 clk 0.0015", "clk 0.0015"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 KF"),
+    ("*C_UNIT 1 PF\n", ""),
+    ("*DESIGN \"pulse\"\n", ""),
+    ("*SPEF \"ieee 1481-1999\"\n", ""),
+    ("*D_NET q 0.0006", "*R_NET q 0.0006"),
+    ("*END\n\n*D_NET d", "*END\nstray words\n*D_NET d"),
+], ids=["total not a number", "no total", "total not the sum", "unknown name", "net twice", "negative",
+        "value not a number", "no index", "unknown unit", "no unit", "no design", "no header", "reduced net",
+        "stray line"])
+def test_garbled_spef_fails(old, new):
+    assert old in SPEF
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_spef(SPEF.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new", [
+    ('*DESIGN "pulse"', '*DESIGN "other"'),
+    ("*D_NET d 0.0004", "*D_NET e 0.0004"),
+], ids=["other design", "net not in the netlist"])
+def test_spef_that_does_not_match_the_netlist_fails(kit_pins, kit_outputs, old, new):
+    with pytest.raises(netlist.NetlistError):
+        routed(kit_pins, kit_outputs, spef_text=SPEF.replace(old, new, 1))
+
+
+def test_command_writes_routed_file(tmp_path):
+    source = tmp_path / "pulse.v"
+    source.write_text(ROUTED)
+    spef = tmp_path / "pulse.spef"
+    spef.write_text(SPEF)
+    target = tmp_path / "pulse.spice"
+    assert netlist.main(["--spef", str(spef), str(source), str(target)]) == 0
+    assert "Cq q VGND 0.6f" in target.read_text().splitlines()
+    spef.write_text(SPEF[:len(SPEF) // 2])
+    target.unlink()
+    assert netlist.main(["--spef", str(spef), str(source), str(target)]) == 1
+    assert not target.exists()

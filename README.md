@@ -34,16 +34,17 @@ RESULTS_TABLE
 ## Set-up and checks
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`,
-Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the design machines.
-`signoff` runs every bench at every corner and holds each figure to the specification. Only a last line
-of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list in
-`signoff/pending`.
+OpenROAD with the flow scripts under `$FLOW_HOME`, Icarus Verilog, Python 3 with numpy and pytest, and
+`signoff`, the sign-off command installed on the design machines. `signoff` runs every bench at every
+corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. A
+last line of `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which is
+printed with the run.
 
 | Command | What it does |
 |---|---|
-| `make` | maps the sequencer to `sky130_fd_sc_hd` and writes its SPICE netlist under `build/seq` |
-| `make check` | pytest on the measurement code, then `signoff run` on every configuration in `signoff/` |
-| `make netlists` | types out the regular netlists and the bench stimulus again (they are committed) |
+| `make` | installs numpy and pytest where they are missing, maps the sequencer with Yosys, takes it through the OpenROAD flow and writes both netlists as SPICE under `build/seq` |
+| `make check` | `make`, then pytest on the Python code, then `signoff run` on every configuration in `signoff/` |
+| `make netlists` | types out the generated netlists and the bench stimulus again (they are committed) |
 | `signoff sim signoff/fri5t.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what is missing and runs `make check`.
@@ -53,7 +54,7 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on t
 | Pin | Direction | Description |
 |---|---|---|
 | `clk` | input | 400 MHz clock of the sequencer |
-| `rst_n` | input | asynchronous reset, active low, to the idle state |
+| `rst_n` | input | asynchronous reset, active low, to the idle state, released only while `en` is low |
 | `en`, `we` | input | sampled at the rising edge that starts a cycle |
 | `A[3:0]` | input | word address, static from before tick 0 until DIS rises |
 | `D[15:0]` | input | write data, static like the address |
@@ -72,9 +73,11 @@ start. `en` must be low for a whole cycle before the clock stops or `rst_n` is a
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `rtl/` | the sequencer in SystemVerilog |
+| `tb/` | the sequencer's self-checking testbench and reset test |
+| `flow/` | the OpenROAD flow configuration of the sequencer |
 | `benches/` | ngspice decks, the generated harness and stimulus, and the margin script |
 | `fri5t/` | Python measurement, trim and netlist code |
-| `scripts/` | the Yosys script and the netlist writer |
+| `scripts/` | the Yosys script, its make rules and the writer of the generated netlists |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, and planted faults under `tests/faults/` |
 | `doc/` | design notes and the design review |

@@ -29,7 +29,98 @@ clock into the strobes of a 100 MHz cycle. The headline figure is a 4 ns read ac
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/fri5t.toml` as `make check` runs it on a clean clone
+(SIGNOFF OPEN, 18 of 19 rows met). Transistor figures are simulated on the schematic netlists, with the
+routed sequencer and estimated wire capacitance, since no block is drawn yet. The flow figures come from
+OpenSTA on the routed sequencer, and the sequencer figures from Icarus on its RTL and mapped netlist.
+
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| read_access | at most 4 ns | 3.65 ns | ss_cold | schematic | met |
+| read_access_stretch | at most 3 ns at tt | 3.22 ns | tt | schematic | missed (stretch) |
+| sense_margin | at least 120 mV | 165 mV | ss_cold, sample 7 | schematic, 10 samples | met |
+| sense_margin_untrimmed | at least 120 mV | 143 mV | ss_cold, sample 7 | schematic, 10 samples | met (stretch) |
+| checkerboard_errors | at most 0 | 0 | every corner | schematic | met |
+| function_typical | at least 512 | 512 | tt | schematic | met |
+| function | at least 512 | 512 | every corner | schematic | met |
+| word_line_errors (project's own) | at most 0 | 0 | every corner | schematic | met |
+| hold_q0 | at most 0.2 V | 0.036 V | ss_cold process, 0 C, 1.98 V | schematic | met |
+| read_current | at most 400 uA | 311 uA | tt | schematic | met |
+| standby_current | at most 2 uA | 0.67 uA | tt, 85 C | schematic | met |
+| model_access | at most 15% | not measured | | | open, no model yet |
+| sequencer_bench | at most 0 | 0 | | RTL | met |
+| sequencer_reset | at most 0 | 0 | | RTL and mapped netlist | met |
+| flow_violations | at most 0 | 0 | | routed layout | met |
+| flow_period | at most 2.5 ns | 2.5 ns | | routed layout | met |
+| flow_derate | at least 5% | 5% | | routed layout | met |
+| flow_setup_slow | at least 0 | 0.133 ns | flow slow corner | routed layout | met |
+| flow_hold_slow | at least 0 | 0.363 ns | flow slow corner | routed layout | met |
+| flow_setup_fast | at least 0 | 0.882 ns | flow fast corner | routed layout | met |
+| flow_hold_fast | at least 0 | 0.156 ns | flow fast corner | routed layout | met |
+
+Every figure at every corner, from the same run (schematic). Margins are the range over the 10
+mismatch samples, and hold is the range over 0 and 85 C and 1.62 and 1.98 V at each corner's process.
+The table was typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
+
+| Row | Unit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| read_access | ns | 3.218 | 3.647 | 3.055 | 3.415 | 3.131 |
+| sense_margin | mV | 406.6 to 456.9 | 165 to 228.7 | 484.3 to 522.4 | 205.3 to 254.2 | 458.9 to 496.5 |
+| sense_margin_untrimmed | mV | 389.6 to 441.3 | 142.7 to 206.2 | 486.3 to 524.7 | 183.1 to 231.9 | 459.4 to 498.1 |
+| checkerboard_errors | | 0 | 0 | 0 | 0 | 0 |
+| function | | 512 | 512 | 512 | 512 | 512 |
+| word_line_errors | | 0 | 0 | 0 | 0 | 0 |
+| hold_q0 | V | 0.0001582 to 0.00593 | 0.0004538 to 0.03622 | 5.832e-05 to 0.001293 | 0.0005142 to 0.03486 | 4.895e-05 to 0.001223 |
+| read_current | uA | 311 | | | | |
+| standby_current | uA | 0.6669 | | | | |
+
+The read path at each corner, from the `access` runs of the same sign-off (ns from tick 0 at the
+sequencer's clock pin, bit line in V):
+
+| Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| word line at the far column | 1.08 | 1.64 | 0.87 | 1.31 | 0.96 |
+| SAE at the far column | 2.74 | 2.84 | 2.69 | 2.79 | 2.72 |
+| read of 1 after 0 | 2.97 | 3.65 | 2.85 | 3.41 | 2.89 |
+| read of 0 after 1 | 3.22 | 3.57 | 3.06 | 3.38 | 3.13 |
+| bit line of a 1 at SAE | 1.037 | 0.787 | 1.281 | 0.807 | 1.275 |
+| bit-line ceiling of a 1 | 1.142 | 0.857 | 1.425 | 0.871 | 1.420 |
+| bit line of a 0 at SAE | 0.052 | 0.045 | 0.070 | 0.041 | 0.069 |
+
+Standby at tt, 85 C is 0.67 uA with every cell storing 1 (0.28 uA of it the array, taken from a lone
+cell times 256) and 0.40 uA with every cell storing 0 (0.01 uA the array). The word-line supply VWLL
+sinks 6.9 uA during continuous reads.
+
+The margin is the bit line at SAE against the trip from a DC sweep. At the cold corners a bit line
+120 mV over the trip is not resolved within the 1.25 ns SAE pulse, so the margin that a read can use
+there is smaller than the printed one (see the design notes).
+
+Not yet built: the drawn far column with its DRC, LVS and extraction, the real-number model and its
+comparison with the transistors, the datasheet, the circuit fault that moves a model figure, the
+layout fault, the 2 us retention run and the runs at the crossings of the ranges. They are listed in
+`signoff/pending`.
+
+### Run time
+
+CPU time of each bench at tt, from the same run, where each ngspice run used one thread and at most
+eight ran on eight cores:
+
+| Bench | Runs | Time of one run |
+|---|---|---|
+| `march` | 5 corners | 1311 s at tt (915 s alone, with the Yosys netlist of the sequencer) |
+| `access` | 5 corners | 132 s |
+| `margin` | 5 corners by 10 samples | 194 s at tt, sample 1 |
+| `supply` | tt | 652 s |
+| `standby` | tt at 85 C | 681 s |
+| `hold` | 5 corners by 4 points | under 2 s |
+| `sequencer` | one | about 1 s |
+| `flow` | one | 78 s on 2 cores |
+
+The whole of `.ci/run` took 293 CPU-minutes and 44 minutes on 8 cores. The `margin` runs and the five
+`march` runs dominate, and a machine with 2 cores would need about three hours.
+
+The design choices, and every failure met while building, are in `doc/design_notes.rst`. The plan's
+review, with the run that covers each finding, is in `doc/design_review.rst`.
 
 ## Set-up and checks
 

@@ -59,7 +59,7 @@ def parse_route_log(text):
 
 
 def parse_slack_report(text):
-    """Figures of one corner's timing session (flow/slack.tcl)."""
+    """Figures of one corner's timing run (flow/slack.tcl)."""
     values = {}
     half_cycle = []
     for line in text.splitlines():
@@ -217,17 +217,17 @@ def read(path):
 
 
 def time_corner(environment, corner, liberty):
-    session = BUILD / "sta"
-    session.mkdir(exist_ok=True)
-    sdc = session / f"{corner}.sdc"
+    timing = BUILD / "sta"
+    timing.mkdir(exist_ok=True)
+    sdc = timing / f"{corner}.sdc"
     sdc.unlink(missing_ok=True)
     variables = dict(environment, SEQUENCER_RESULTS=str(RESULTS), SEQUENCER_LIBERTY=liberty,
                      SEQUENCER_SESSION_SDC=str(sdc))
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", SLACK_SCRIPT],
                             capture_output=True, text=True, env=variables)
-    (session / f"{corner}.log").write_text(result.stdout + result.stderr)
+    (timing / f"{corner}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise FlowError(f"the {corner} timing session stopped with status {result.returncode}")
+        raise FlowError(f"the {corner} timing run stopped with status {result.returncode}")
     figures = parse_slack_report(result.stdout)
     constraints = read(sdc)
     figures["clock_period_ns"] = parse_period(constraints)

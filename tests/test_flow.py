@@ -37,7 +37,7 @@ ROUTE_LOG = """\
 """
 
 
-# timing session
+# timing runs
 
 def test_slack_report_gives_every_figure():
     figures = parse_slack_report(SLACK_REPORT)
@@ -86,7 +86,7 @@ def test_empty_slack_report_fails():
 
 # constraints read back
 
-def test_period_and_derate_from_the_session():
+def test_period_and_derate_from_the_timing_run():
     assert parse_period(SESSION_SDC) == pytest.approx(2.5)
     assert parse_derate_pct(SESSION_SDC) == pytest.approx(5.0)
 

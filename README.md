@@ -116,7 +116,7 @@ eight ran on eight cores:
 | `sequencer` | one | about 1 s |
 | `flow` | one | 78 s on 2 cores |
 
-The whole of `.ci/run` took 293 CPU-minutes and 44 minutes on 8 cores. The `margin` runs and the five
+The whole of `.ci/run` took 293 to 368 CPU-minutes and 44 to 54 minutes on 8 cores in two runs. The `margin` runs and the five
 `march` runs dominate, and a machine with 2 cores would need about three hours.
 
 The design choices, and every failure met while building, are in `doc/design_notes.rst`. The plan's

@@ -1,10 +1,11 @@
 fri5t bitcell write and read
+.include vwll.sp
 .include ../cells/fri5t_bitcell.spice
 .include ../cells/fri5t_wdrv.spice
 
 * supplies
 vdd vdd 0 {vdd}
-vwll vwll 0 0.2
+vwll vwll 0 {vwll}
 
 * strobe inputs, inverted by the kit buffers
 * write 0 at 0 ns, write 1 at 10 ns, read at 20 ns

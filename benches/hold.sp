@@ -1,11 +1,12 @@
 fri5t column stored-0 hold
+.include vwll.sp
 .include ../cells/fri5t_column.spice
 
 .option gmin=1e-15 $ the default 1e-12 S across every junction is larger than the leakage that holds Q
 
 * supplies and strobes
 vdd vdd 0 {vdd}
-vwll vwll 0 0.2
+vwll vwll 0 {vwll}
 vdis dis 0 {vdd}
 vread read 0 0
 vsae sae 0 0

@@ -17,7 +17,6 @@ from fri5t.waveform import MeasureError, crossing, logic_at, parse_figures, read
 FAR = 15
 ONE_WORD, ZERO_WORD = 0, 1
 CALIBRATION_VDD, CALIBRATION_TEMP = 1.8, 25
-VWLL = 0.2
 SAMPLE_AFTER = 9e-9
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.3, 0.9, 0.01
 FAILED_MV = -999.0
@@ -98,7 +97,7 @@ def read_path():
     lines = [
         "* supplies, the sequencer and the bench cells apart from the macro",
         "Vdd vdd 0 {vdd}",
-        f"Vwll vwll 0 {VWLL}",
+        "Vwll vwll 0 {vwll}",
         "Vseq vseq 0 {vdd}",
         "Vbench vbench 0 {vdd}",
         "",
@@ -153,7 +152,7 @@ def read_path():
 
 
 def deck(title, header, netlist, ops, slots, default, control):
-    return (f"{title}\n.include {header}\n.include {netlist}\n\n"
+    return (f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT / 'benches/vwll.sp'}\n\n"
             + read_path() + "\n* stimulus\n" + stimulus(ops, slots, default)
             + f"\n.save {' '.join(SAVED + [SENSE_NODE])}\n\n.control\nset num_threads=1\n{control}.endc\n.end\n")
 

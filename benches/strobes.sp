@@ -1,4 +1,5 @@
 fri5t strobes from the mapped sequencer through the control buffers and the decoder
+.include vwll.sp
 .include ../build/seq/fri5t_seq.spice
 .include ../cells/fri5t_ctrl.spice
 .include ../cells/fri5t_decoder.spice
@@ -7,7 +8,7 @@ fri5t strobes from the mapped sequencer through the control buffers and the deco
 VDD vdd 0 {vdd}
 VSEQ vdd_seq 0 {vdd}
 VBENCH vdd_bench 0 {vdd}
-VWLL vwll 0 0.2
+VWLL vwll 0 {vwll}
 VSS vss 0 0
 VHALF half 0 {vdd/2}
 

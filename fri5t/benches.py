@@ -119,9 +119,16 @@ def standby(folder, vdd):
         if end > time[-1] or np.count_nonzero(settled) < 2:
             raise MeasureError(f"the run ends before the {label} stop")
         span = time[settled][-1] - time[settled][0]
-        total = np.trapezoid(-(data["i(vdd)"] + data["i(vwll)"])[settled], time[settled]) / span
+        drawn = np.trapezoid(-data["i(vdd)"][settled], time[settled]) / span
+        sourced = np.trapezoid(-data["i(vwll)"][settled], time[settled]) / span
+
+        # VWLL sinks what flows from VDD through the word-line drivers, which VDD's figure holds
+        # already, so only a current that VWLL sources adds to it
+        total = drawn + max(sourced, 0.0)
         cell_current = np.trapezoid(-data[cell][settled], time[settled]) / span
         array = cell_current * program.WORDS * program.BITS
+        figures[f"vdd_{label}_ua"] = drawn * 1e6
+        figures[f"vwll_sourced_{label}_ua"] = sourced * 1e6
         figures[f"standby_{label}_ua"] = total * 1e6
         figures[f"array_{label}_ua"] = array * 1e6
         figures[f"periphery_{label}_ua"] = (total - array) * 1e6

@@ -100,6 +100,33 @@ def crossing(time, value, level, edge, after=0.0, before=math.inf):
     raise MeasureError(f"no {edge} through {level:g} between {after:g} and {before:g}")
 
 
+def settled(time, value, level, want, after, before):
+    """Time from which value stays on the want side of level until before.
+
+    want is 1 for above the level and 0 for below. The time is the last
+    crossing into that side inside (after, before), interpolated, or after
+    itself when the value is on that side throughout. A value on the wrong
+    side at before raises, since it never settles there.
+    """
+    if want not in (0, 1):
+        raise ValueError(f"want must be 0 or 1, not {want!r}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time > after) & (time < before)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {after:g} and {before:g}")
+    right = value > level if want else value < level
+    if not right[np.flatnonzero(inside)[-1]]:
+        raise MeasureError(f"the value is not {'above' if want else 'below'} {level:g} by {before:g}")
+    wrong = np.flatnonzero(inside & ~right)
+    if wrong.size == 0:
+        return float(after)
+    index = wrong[-1]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return float(t0 if v1 == v0 else t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
 def delay(time, trigger, target, trigger_level, target_level,
           trigger_edge="rise", target_edge="rise", after=0.0, before=math.inf):
     """Delay from the trigger's crossing to the target's next crossing."""

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fri5t.waveform import MeasureError, crossing, delay, parse_figures, read_wrdata, worst
+from fri5t.waveform import MeasureError, crossing, delay, parse_figures, read_wrdata, settled, worst
 
 
 def ramp(time, start, rise=100e-12, high=1.8, falling=False):
@@ -120,3 +120,32 @@ def test_figures_truncated_or_garbled_fail():
         parse_figures(LOG.replace("0.512", "0.5.12"), ["trip_v"])
     with pytest.raises(MeasureError):
         parse_figures(LOG.replace("0.41", "nan"), ["delay_ns"])
+
+
+def test_settled_after_a_change(time):
+    rising = ramp(time, 2e-9)
+    assert settled(time, rising, 0.9, 1, 1e-9, 9e-9) == pytest.approx(2.05e-9, rel=0.01)
+    assert settled(time, ramp(time, 4e-9), 0.9, 1, 1e-9, 9e-9) == pytest.approx(4.05e-9, rel=0.01)
+
+
+def test_settled_counts_a_dip(time):
+    # a repeated 1 that dips through mid-supply at 2 ns and recovers at 3 ns
+    dip = 1.8 - ramp(time, 2e-9) + ramp(time, 3e-9)
+    assert settled(time, dip, 0.9, 1, 1e-9, 9e-9) == pytest.approx(3.05e-9, rel=0.01)
+
+
+def test_settled_without_a_dip_is_the_start(time):
+    shallow = 1.8 - 0.5 * ramp(time, 2e-9) / 1.8 + 0.5 * ramp(time, 3e-9) / 1.8
+    assert settled(time, shallow, 0.9, 1, 1e-9, 9e-9) == pytest.approx(1e-9)
+
+
+def test_settled_swapped_sense(time):
+    falling = ramp(time, 2e-9, falling=True)
+    assert settled(time, falling, 0.9, 0, 1e-9, 9e-9) == pytest.approx(2.05e-9, rel=0.01)
+    with pytest.raises(MeasureError):
+        settled(time, falling, 0.9, 1, 1e-9, 9e-9)
+
+
+def test_settled_needs_samples(time):
+    with pytest.raises(MeasureError):
+        settled(time, ramp(time, 2e-9), 0.9, 1, 3e-9, 3e-9)

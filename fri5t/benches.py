@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from fri5t import program
-from fri5t.waveform import MeasureError, crossing, logic_at, read_wrdata, value_at, worst
+from fri5t.waveform import MeasureError, crossing, logic_at, read_wrdata, settled, value_at, worst
 
 BITS = range(program.BITS)
 WORDS = range(program.WORDS)
@@ -63,24 +63,31 @@ def access(folder, vdd):
     names = ["v(clk)", "v(q15)", "v(xmacro.wl0)", "v(xmacro.wl1)", "v(xmacro.sae)", "v(xmacro.bl15)"]
     time, data = read_wrdata(folder / "access.dat", names)
     clock, output, sense = data["v(clk)"], data["v(q15)"], data["v(xmacro.sae)"]
-    figures = {}
+    slots, _ = program.cycles(program.access())
+    figures, times = {}, []
 
-    # reads of 0 after 1 (word 1) and of 1 after 0 (word 0)
-    times = []
-    for index, edge, word, label in ((3, "fall", 1, "zero"), (4, "rise", 0, "one")):
+    # Q is valid once it stays on its side of mid-supply, so a dip on a repeated value counts
+    for index, bit, before in program.ACCESS_READS:
+        word = slots[index][1]
+        label = f"{('zero', 'one')[bit]}_after_{('zero', 'one')[before]}"
         start = tick_zero(time, clock, vdd, index)
-        valid = crossing(time, output, vdd / 2, edge, start, start + program.CYCLE)
-        times.append(valid - start)
-        opened = crossing(time, data[f"v(xmacro.wl{word})"], vdd / 2, "rise", start, start + program.CYCLE)
-        enabled = crossing(time, sense, vdd / 2, "rise", start, start + program.CYCLE)
+        end = start + program.CYCLE
+        times.append(settled(time, output, vdd / 2, bit, start, end) - start)
         figures[f"read_{label}_ns"] = times[-1] * 1e9
+        window = (time > start) & (time < end)
+        if bit == before:
+            extreme = np.min if bit else np.max
+            figures[f"q_{label}_extreme_v"] = float(extreme(output[window]))
+        if bit == before:
+            continue
+        opened = crossing(time, data[f"v(xmacro.wl{word})"], vdd / 2, "rise", start, end)
+        enabled = crossing(time, sense, vdd / 2, "rise", start, end)
         figures[f"wl_far_{label}_ns"] = (opened - start) * 1e9
         figures[f"sae_far_{label}_ns"] = (enabled - start) * 1e9
-        figures[f"bl_{label}_at_sae_v"] = value_at(time, data["v(xmacro.bl15)"], enabled)
-        if label == "one":
+        figures[f"bl_at_sae_{label}_v"] = value_at(time, data["v(xmacro.bl15)"], enabled)
+        if bit:
             # the highest the bit line reaches before DIS grounds it again
-            window = (time > start) & (time < start + 2 * program.TICK)
-            figures["bl_ceiling_v"] = float(np.max(data["v(xmacro.bl15)"][window]))
+            figures["bl_ceiling_v"] = float(np.max(data["v(xmacro.bl15)"][(time > start) & (time < start + 2 * program.TICK)]))
     figures["read_access_ns"] = worst(times, "max") * 1e9
     return figures
 

@@ -5,6 +5,7 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORDS = range(16)
 BITS = range(16)
+FAR = 15
 WORD_LINES = " ".join(f"WL{n}" for n in WORDS)
 
 
@@ -79,10 +80,15 @@ def harness():
         "+ trim0 trim1 read_in dis_in sae_in wen_in wlen vdd vwll 0 fri5t_macro",
         "",
         "* output loads, a register input and 10 fF of wire on every pin",
+        "* Only the far column, whose timing is measured, drives a real register. The others carry its D",
+        "* pin's 1.68 fF from the typical Liberty, which keeps about 400 devices out of every run.",
     ]
     for bit in BITS:
-        lines.append(f"Xload{bit} 0 q{bit} 0 0 vbench vbench load{bit} sky130_fd_sc_hd__dfxtp_1")
-        lines.append(f"Cq{bit} q{bit} 0 10f")
+        if bit == FAR:
+            lines.append(f"Xload{bit} 0 q{bit} 0 0 vbench vbench load{bit} sky130_fd_sc_hd__dfxtp_1")
+            lines.append(f"Cq{bit} q{bit} 0 10f")
+        else:
+            lines.append(f"Cq{bit} q{bit} 0 11.68f")
     return lines
 
 

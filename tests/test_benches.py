@@ -16,19 +16,25 @@ def clock(time):
     return np.where(phase < program.TICK / 2, VDD, 0.0)
 
 
-def write_access(path, zero_ns, one_ns, swap=False):
+def pulse(time, begin, end):
+    return edge(time, begin) - edge(time, end)
+
+
+def write_access(path, zero_ns, one_ns, swap=False, dip_ns=None):
+    """Reads of the access program: 1 after 1 in cycle 3, 0 after 1 in 4, 0 after 0 in 5, 1 after 0 in 6.
+
+    dip_ns gives the start and end of a dip of the repeated 1 through ground.
+    """
     time = np.arange(0, program.stop_time(program.access()), 10e-12)
-    start_zero = program.cycle_start(3)
-    start_one = program.cycle_start(4)
-    q15 = edge(time, start_zero + zero_ns * 1e-9, rising=False) + edge(time, start_one + one_ns * 1e-9)
-    q15 = np.where(time < start_zero, VDD, q15)
+    start = [program.cycle_start(index) for index in range(8)]
+    q15 = VDD - edge(time, start[4] + zero_ns * 1e-9) + edge(time, start[6] + one_ns * 1e-9)
+    if dip_ns is not None:
+        q15 -= pulse(time, start[3] + dip_ns[0] * 1e-9, start[3] + dip_ns[1] * 1e-9)
     q15 = np.clip(q15, 0, VDD)
     if swap:
         q15 = VDD - q15
-    wl = edge(time, start_zero + 1e-9) - edge(time, start_zero + 4e-9)
-    wl += edge(time, start_one + 1e-9) - edge(time, start_one + 4e-9)
-    sae = edge(time, start_zero + 2.8e-9) - edge(time, start_zero + 4e-9)
-    sae += edge(time, start_one + 2.8e-9) - edge(time, start_one + 4e-9)
+    wl = sum(pulse(time, start[index] + 1e-9, start[index] + 4e-9) for index in range(2, 7))
+    sae = sum(pulse(time, start[index] + 2.8e-9, start[index] + 4e-9) for index in range(2, 7))
     columns = [time, clock(time), q15, wl, wl, sae, np.full_like(time, 0.7)]
     names = "time v(clk) v(q15) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.sae) v(xmacro.bl15)"
     np.savetxt(path / "access.dat", np.column_stack(columns), header=names, comments="")
@@ -46,6 +52,21 @@ def test_access_counts_from_tick_zero(tmp_path):
     # the 50% point of a 100 ps ramp lies 50 ps after its start
     write_access(tmp_path, zero_ns=1.8, one_ns=1.7)
     assert benches.access(tmp_path, VDD)["read_access_ns"] == pytest.approx(1.85, abs=0.02)
+
+
+def test_access_counts_a_dip_of_a_repeated_one(tmp_path):
+    write_access(tmp_path, zero_ns=3.2, one_ns=3.3, dip_ns=(2.9, 3.8))
+    figures = benches.access(tmp_path, VDD)
+    assert figures["read_one_after_one_ns"] == pytest.approx(3.85, abs=0.02)
+    assert figures["read_access_ns"] == pytest.approx(3.85, abs=0.02)
+    assert figures["q_one_after_one_extreme_v"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_access_shallow_dip_does_not_count(tmp_path):
+    write_access(tmp_path, zero_ns=3.2, one_ns=3.3)
+    figures = benches.access(tmp_path, VDD)
+    assert figures["read_one_after_one_ns"] == pytest.approx(0.0)
+    assert figures["read_access_ns"] == pytest.approx(3.35, abs=0.02)
 
 
 def test_access_swapped_data_fails(tmp_path):

@@ -244,11 +244,17 @@ class Parser:
             raise NetlistError(f"expected a name, found {value!r}")
         return value
 
+    def bit_index(self):
+        kind, value = self.take()
+        if kind != "number" or not value.isdigit():
+            raise NetlistError(f"expected a bit index, found {value!r}")
+        return int(value)
+
     def range_bounds(self):
         self.take("[")
-        high = int(self.take()[1])
+        high = self.bit_index()
         self.take(":")
-        low = int(self.take()[1])
+        low = self.bit_index()
         self.take("]")
         return high, low
 
@@ -346,14 +352,27 @@ def parse_module(text):
             instances.append((cell, instance, pins))
 
         for port in ports:
-            if port in widths:
-                raise NetlistError(f"port {port} of {name} is a bus; only scalar ports are supported")
             if port not in directions:
                 raise NetlistError(f"port {port} of {name} has no direction")
-        modules.append({"name": name, "ports": ports, "instances": instances, "aliases": aliases})
+        buses = {port: widths[port] for port in ports if port in widths}
+        modules.append({"name": name, "ports": ports, "buses": buses, "instances": instances,
+                        "aliases": aliases})
     if not modules:
         raise NetlistError("no module found")
     return modules
+
+
+def port_bits(ports, buses):
+    """Net and SPICE node of every port bit, bus bits from the lowest index up (a[0] becomes a0)."""
+    bits = []
+    for port in ports:
+        if port not in buses:
+            bits.append((port, spice_node(port)))
+            continue
+        high, low = buses[port]
+        for bit in range(min(high, low), max(high, low) + 1):
+            bits.append((f"{port}[{bit}]", spice_node(f"{port}{bit}")))
+    return bits
 
 
 def merge_aliases(ports, aliases):
@@ -406,7 +425,7 @@ def wire_loads(parasitics, find, nodes, terminals):
     return lines
 
 
-def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_order=None):
+def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_order=None, port_buses=None):
     modules = parse_module(verilog_text)
     if top is None:
         if len(modules) != 1:
@@ -418,21 +437,6 @@ def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_
             raise NetlistError(f"module {top} not found")
         module = matching[0]
 
-    find = merge_aliases(module["ports"], module["aliases"])
-    nodes = {}
-    terminals = {}
-
-    def node_of(net):
-        net = find(net)
-        if net in CONSTANTS.values():
-            return net
-        node = spice_node(net)
-        other = nodes.setdefault(node, net)
-        if other != net:
-            raise NetlistError(f"nets {other} and {net} both become node {node}")
-        terminals[node] = terminals.get(node, 0) + 1
-        return node
-
     # OpenROAD writes the ports sorted by name, so a routed netlist takes its order from the mapped one
     if port_order is not None:
         if sorted(port_order) != sorted(module["ports"]):
@@ -440,7 +444,35 @@ def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_
                                f"{' '.join(port_order)}")
         module["ports"] = list(port_order)
 
-    ports = [node_of(p) for p in module["ports"]]
+    buses = module["buses"]
+    bits = port_bits(module["ports"], buses)
+    if port_buses is not None and port_bits(module["ports"], port_buses) != bits:
+        raise NetlistError("the bus ranges of the ports differ from those of the netlist that gives their order")
+    for left, right in module["aliases"]:
+        if left in buses or right in buses:
+            raise NetlistError(f"assign joins {left} and {right} as whole buses")
+    renamed = dict(bits)
+    find = merge_aliases([net for net, node in bits], module["aliases"])
+    nodes = {}
+    terminals = {}
+
+    def node_of(net):
+        if net in buses:
+            raise NetlistError(f"bus {net} is connected whole where one bit is needed")
+        bus = re.fullmatch(r"(.+)\[(\d+)\]", net)
+        if bus and bus.group(1) in buses and net not in renamed:
+            raise NetlistError(f"bit {net} is outside the range of its bus")
+        net = find(net)
+        if net in CONSTANTS.values():
+            return net
+        node = renamed.get(net) or spice_node(net)
+        other = nodes.setdefault(node, net)
+        if other != net:
+            raise NetlistError(f"nets {other} and {net} both become node {node}")
+        terminals[node] = terminals.get(node, 0) + 1
+        return node
+
+    ports = [node_of(net) for net, node in bits]
     for rail in ("VPWR", "VGND"):
         if rail in nodes:
             raise NetlistError(f"net name {rail} clashes with a supply")
@@ -482,13 +514,18 @@ def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_
     return "\n".join(lines) + "\n"
 
 
-def port_order_from(reference_text, verilog_text, top=None):
+def reference_ports(reference_text, verilog_text, top=None):
+    """Ports and bus ranges of the module of the same name in another netlist."""
     names = [module["name"] for module in parse_module(verilog_text)]
     name = top or names[0]
     for module in parse_module(reference_text):
         if module["name"] == name:
-            return module["ports"]
+            return module["ports"], module["buses"]
     raise NetlistError(f"module {name} is not in the netlist that gives the port order")
+
+
+def port_order_from(reference_text, verilog_text, top=None):
+    return reference_ports(reference_text, verilog_text, top)[0]
 
 
 def main(argv=None):
@@ -512,10 +549,10 @@ def main(argv=None):
         kit_outputs = read_output_pins(options.lef or kit_lef_path())
         spef = read_spef(Path(options.spef).read_text()) if options.spef else None
         verilog = Path(options.verilog).read_text()
-        port_order = None
+        port_order = port_buses = None
         if options.ports_from:
-            port_order = port_order_from(Path(options.ports_from).read_text(), verilog, options.top)
-        text = convert(verilog, kit_pins, options.top, spef, kit_outputs, port_order)
+            port_order, port_buses = reference_ports(Path(options.ports_from).read_text(), verilog, options.top)
+        text = convert(verilog, kit_pins, options.top, spef, kit_outputs, port_order, port_buses)
         used = {line.split()[-1] for line in text.splitlines() if line.startswith("X")}
         text += read_subckt_text(library, used)
     except (NetlistError, OSError) as error:

@@ -301,3 +301,82 @@ def test_command_writes_routed_file(tmp_path):
     target.unlink()
     assert netlist.main(["--spef", str(spef), str(source), str(target)]) == 1
     assert not target.exists()
+
+
+# bus ports
+
+BUSES = r"""
+module word(clk, a, q);
+  input clk;
+  input [2:0] a;
+  output [2:0] q;
+  sky130_fd_sc_hd__dfxtp_1 \q_reg[2]  (.CLK(clk), .D(a[2]), .Q(q[2]));
+  sky130_fd_sc_hd__dfxtp_1 \q_reg[0]  (.CLK(clk), .D(a[0]), .Q(q[0]));
+  sky130_fd_sc_hd__dfxtp_1 \q_reg[1]  (.CLK(clk), .D(a[1]), .Q(q[1]));
+endmodule
+"""
+
+
+def test_bus_ports_become_numbered_nodes(kit_pins):
+    lines = netlist.convert(BUSES, kit_pins).splitlines()
+    assert lines[0] == ".subckt word clk a0 a1 a2 q0 q1 q2 VPWR VGND"
+    assert "Xq_reg_2_ clk a2 VGND VGND VPWR VPWR q2 sky130_fd_sc_hd__dfxtp_1" in lines
+
+
+def test_ascending_bus_keeps_the_order(kit_pins):
+    text = BUSES.replace("input [2:0] a;", "input [0:2] a;")
+    assert netlist.convert(text, kit_pins).splitlines()[0] == ".subckt word clk a0 a1 a2 q0 q1 q2 VPWR VGND"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("input [2:0] a;", "input [2:x] a;"),
+    ("input [2:0] a;", "input [2] a;"),
+    ("input [2:0] a;", "input [2:0 a;"),
+    ("input [2:0] a;", "input [:0] a;"),
+    ("input [2:0] a;", "input [2'b1:0] a;"),
+    ("input [2:0] a;", "input [2:-1] a;"),
+    ("input [2:0] a;", "input [1:0] a;"),
+    (".D(a[1])", ".D(a)"),
+    (".D(a[1])", ".D(a[1:0])"),
+], ids=["letter", "no low bound", "unclosed", "no high bound", "sized number", "negative", "bit outside",
+        "whole bus", "part select"])
+def test_garbled_bus_fails(kit_pins, old, new):
+    assert old in BUSES
+    with pytest.raises(netlist.NetlistError):
+        netlist.convert(BUSES.replace(old, new), kit_pins)
+
+
+BUS_NETS = {"clk": 3.0, "a[0]": 0.5, "a[1]": 0.6, "a[2]": 0.7, "q[0]": 0.8, "q[1]": 0.9, "q[2]": 1.0}
+
+
+def bus_spef():
+    lines = ['*SPEF "ieee 1481-1999"', '*DESIGN "word"', "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM",
+             "*L_UNIT 1 HENRY", ""]
+    for net, capacitance in BUS_NETS.items():
+        name = net.replace("[", "\\[").replace("]", "\\]")
+        lines += [f"*D_NET {name} {capacitance}", "*CONN", f"*P {name} I", "*CAP", f"1 {name} {capacitance}",
+                  "*END", ""]
+    return "\n".join(lines)
+
+
+def test_routed_bus_ports_keep_the_mapped_order(kit_pins, kit_outputs):
+    sorted_ports = BUSES.replace("module word(clk, a, q);", "module word(a, clk, q);")
+    ports, buses = netlist.reference_ports(BUSES, sorted_ports)
+    lines = netlist.convert(sorted_ports, kit_pins, spef=netlist.read_spef(bus_spef()), kit_outputs=kit_outputs,
+                            port_order=ports, port_buses=buses).splitlines()
+    assert lines[0] == ".subckt word clk a0 a1 a2 q0 q1 q2 VPWR VGND"
+    assert "Ca0 a0 VGND 0.5f" in lines
+    assert "Cq2 q2 VGND 1f" in lines
+
+
+def test_routed_bus_of_another_range_fails(kit_pins):
+    other = BUSES.replace("input [2:0] a;", "input [3:1] a;").replace("a[0]", "a[3]")
+    ports, buses = netlist.reference_ports(BUSES, other)
+    with pytest.raises(netlist.NetlistError):
+        netlist.convert(other, kit_pins, port_order=ports, port_buses=buses)
+
+
+def test_bus_bit_that_clashes_with_a_net_fails(kit_pins):
+    text = BUSES.replace(".Q(q[1])", ".Q(a1)").replace("output [2:0] q;", "output [2:0] q;\n  wire a1;")
+    with pytest.raises(netlist.NetlistError):
+        netlist.convert(text, kit_pins)

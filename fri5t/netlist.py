@@ -539,6 +539,7 @@ def main(argv=None):
     arguments.add_argument("--top", help="module to convert when the file holds several")
     arguments.add_argument("--lef", help="cell LEF for pin directions (default: the kit's sky130_fd_sc_hd)")
     arguments.add_argument("--ports-from", help="netlist whose module of the same name gives the port order")
+    arguments.add_argument("--port-order", help="port names in the order the subcircuit must have, buses by name")
     arguments.add_argument("--spef", help="extracted parasitics of a routed netlist, added as net capacitances")
     options = arguments.parse_args(argv)
 
@@ -552,6 +553,10 @@ def main(argv=None):
         port_order = port_buses = None
         if options.ports_from:
             port_order, port_buses = reference_ports(Path(options.ports_from).read_text(), verilog, options.top)
+        if options.port_order:
+            if port_order is not None and sorted(options.port_order.split()) != sorted(port_order):
+                raise NetlistError(f"the port order given names other ports than {options.ports_from}")
+            port_order = options.port_order.split()
         text = convert(verilog, kit_pins, options.top, spef, kit_outputs, port_order, port_buses)
         used = {line.split()[-1] for line in text.splitlines() if line.startswith("X")}
         text += read_subckt_text(library, used)

@@ -380,3 +380,14 @@ def test_bus_bit_that_clashes_with_a_net_fails(kit_pins):
     text = BUSES.replace(".Q(q[1])", ".Q(a1)").replace("output [2:0] q;", "output [2:0] q;\n  wire a1;")
     with pytest.raises(netlist.NetlistError):
         netlist.convert(text, kit_pins)
+
+
+def test_command_takes_the_port_order_given(tmp_path):
+    source = tmp_path / "word.v"
+    source.write_text(BUSES.replace("module word(clk, a, q);", "module word(a, clk, q);"))
+    target = tmp_path / "word.spice"
+    assert netlist.main(["--port-order", "clk a q", str(source), str(target)]) == 0
+    assert target.read_text().splitlines()[0] == ".subckt word clk a0 a1 a2 q0 q1 q2 VPWR VGND"
+    target.unlink()
+    assert netlist.main(["--port-order", "clk a", str(source), str(target)]) == 1
+    assert not target.exists()

@@ -1,13 +1,17 @@
 module fri5t_seq (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic en,
-  input  logic we,
-  output logic dis,
-  output logic read,
-  output logic wlen,
-  output logic wen,
-  output logic sae
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        en,
+  input  logic        we,
+  input  logic [3:0]  a,
+  input  logic [15:0] d,
+  output logic        dis,
+  output logic        read,
+  output logic        wlen,
+  output logic        wen,
+  output logic        sae,
+  output logic [3:0]  addr,
+  output logic [15:0] data
 );
 
   // phase register, one-hot
@@ -43,6 +47,18 @@ module fri5t_seq (
       write_q    <= (start & we) | (write_q & phase1);
       active_q   <= start | phase1;
       sense_gate <= start & ~we;
+    end
+
+  // address and data, captured at the start edge
+  // These are enable flops rather than flops behind a clock gate, because a gate would add its
+  // delay to their clock and so to the address, which must settle before the word line opens.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      addr <= '0;
+      data <= '0;
+    end else if (start) begin
+      addr <= a;
+      data <= d;
     end
 
   // falling-edge stretch

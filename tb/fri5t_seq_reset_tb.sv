@@ -5,7 +5,11 @@ module fri5t_seq_reset_tb;
   logic clk = 1'b0;
   logic en = 1'b0;
   logic we = 1'b0;
+  logic [3:0] a = '0;
+  logic [15:0] d = '0;
   wire dis, read, wlen, wen, sae;
+  wire [3:0] addr;
+  wire [15:0] data;
 
   // The mapped netlist is reset from time 0, which the level-sensitive cell models see. The RTL
   // reset is edge-triggered, so there rst_n starts high and falls half a nanosecond later.
@@ -20,11 +24,15 @@ module fri5t_seq_reset_tb;
     .rst_n(rst_n),
     .en   (en),
     .we   (we),
+    .a    (a),
+    .d    (d),
     .dis  (dis),
     .read (read),
     .wlen (wlen),
     .wen  (wen),
-    .sae  (sae)
+    .sae  (sae),
+    .addr (addr),
+    .data (data)
   );
 
   int unknown = 0;
@@ -32,14 +40,15 @@ module fri5t_seq_reset_tb;
   int scenarios = 0;
 
   task automatic sample(input string where);
-    logic [4:0] seen;
-    seen = {dis, read, wlen, wen, sae};
+    logic [24:0] seen;
+    seen = {dis, read, wlen, wen, sae, addr, data};
     samples++;
-    for (int i = 0; i < 5; i++)
+    for (int i = 0; i < 25; i++)
       if ($isunknown(seen[i])) begin
         unknown++;
         if (unknown <= 20)
-          $display("unknown output at %0.3f ns (%s): dis read wlen wen sae = %b", $realtime, where, seen);
+          $display("unknown output at %0.3f ns (%s): dis read wlen wen sae = %b, addr data = %h %h",
+                   $realtime, where, seen[24:20], addr, data);
       end
   endtask
 
@@ -57,6 +66,8 @@ module fri5t_seq_reset_tb;
   task automatic tick(input logic enable, input logic write);
     en = enable;
     we = write;
+    a = a + 4'd5;
+    d = {d[14:0], ~d[15]};
     half_tick(1'b1, 1'b0, 1'b0);
     half_tick(1'b0, 1'b0, 1'b0);
   endtask

@@ -8,18 +8,26 @@ module fri5t_seq_tb;
   logic rst_n = 1'b1;
   logic en = 1'b0;
   logic we = 1'b0;
+  logic [3:0] a = '0;
+  logic [15:0] d = '0;
   wire dis, read, wlen, wen, sae;
+  wire [3:0] addr;
+  wire [15:0] data;
 
   fri5t_seq dut (
     .clk  (clk),
     .rst_n(rst_n),
     .en   (en),
     .we   (we),
+    .a    (a),
+    .d    (d),
     .dis  (dis),
     .read (read),
     .wlen (wlen),
     .wen  (wen),
-    .sae  (sae)
+    .sae  (sae),
+    .addr (addr),
+    .data (data)
   );
 
   // reference model
@@ -31,6 +39,9 @@ module fri5t_seq_tb;
   int checks = 0;
   int stops = 0;
   int spacing[2][4:12];
+  logic [3:0] held_address = '0;
+  logic [15:0] held_data = '0;
+  int moved = 0;
 
   // dis read wlen wen sae per half tick
   function automatic logic [4:0] expected();
@@ -45,6 +56,7 @@ module fri5t_seq_tb;
 
   task automatic compare(input string where);
     logic [4:0] want, seen;
+    logic [19:0] held, out;
     want = expected();
     seen = {dis, read, wlen, wen, sae};
     checks++;
@@ -55,12 +67,41 @@ module fri5t_seq_tb;
           $display("mismatch at %0.3f ns (%s, half tick %0d): dis read wlen wen sae = %b, expected %b",
                    $realtime, where, half, seen, want);
       end
+
+    // address and data of the cycle, whatever the inputs do meanwhile
+    held = {held_address, held_data};
+    out = {addr, data};
+    if ({a, d} !== held) moved++;
+    for (int i = 0; i < 20; i++)
+      if (out[i] !== held[i]) begin
+        failures++;
+        if (failures <= 20)
+          $display("mismatch at %0.3f ns (%s, half tick %0d): addr data = %h %h, expected %h %h",
+                   $realtime, where, half, addr, data, held_address, held_data);
+      end
+  endtask
+
+  int seed = 20240417;
+  int weight;
+  logic [31:0] draw;
+
+  int churn_seed = 20261225;
+  logic [31:0] noise;
+
+  // inputs other than en move at random, as a requester's next address and data would
+  task automatic churn();
+    noise = $random(churn_seed);
+    a = noise[3:0];
+    d = noise[31:16];
+    we = noise[4];
   endtask
 
   // one tick
-  // Inputs change a quarter nanosecond before the rising edge, and outputs are compared
-  // one nanosecond after each edge, late enough for the unit-delay cell models.
+  // en and we take their values a quarter nanosecond before the rising edge, and A, D and we
+  // move again 0.3 ns after each edge. Outputs are compared one nanosecond after each edge,
+  // late enough for the unit-delay cell models.
   task automatic tick(input logic enable, input logic write);
+    churn();
     en = enable;
     we = write;
     #0.25;
@@ -70,13 +111,17 @@ module fri5t_seq_tb;
       spacing[writing][half < 24 ? half / 2 : 12]++;
       half = 0;
       writing = we;
+      held_address = a;
+      held_data = d;
       starts++;
     end
-    #1.0 compare("rise");
+    #0.3 churn();
+    #0.7 compare("rise");
     #0.25;
     clk = 1'b0;
     if (half < 99) half++;
-    #1.0 compare("fall");
+    #0.3 churn();
+    #0.7 compare("fall");
   endtask
 
   task automatic ticks(input int count, input logic enable, input logic write);
@@ -90,7 +135,10 @@ module fri5t_seq_tb;
     en = enable_during;
     we = write_during;
     stops++;
-    repeat (length) #2.5 compare("stop");
+    repeat (length) begin
+      #1.25 churn();
+      #1.25 compare("stop");
+    end
   endtask
 
   // idle gap between two starts
@@ -105,10 +153,6 @@ module fri5t_seq_tb;
     end while (half != 0 && waited < 12);
     ticks(4, 1'b0, 1'b0);
   endtask
-
-  int seed = 20240417;
-  int weight;
-  logic [31:0] draw;
 
   initial begin
     // reset
@@ -180,7 +224,12 @@ module fri5t_seq_tb;
       failures++;
       $display("bench error: only %0d cycles and %0d stops", starts, stops);
     end
-    $display("cycles = %0d, stops = %0d, checks = %0d", starts, stops, checks);
+    if (moved < checks / 2) begin
+      failures++;
+      $display("bench error: the inputs differed from the held address and data at only %0d of %0d checks",
+               moved, checks);
+    end
+    $display("cycles = %0d, stops = %0d, checks = %0d, checks with moved inputs = %0d", starts, stops, checks, moved);
     $display("failures = %0d", failures);
     $finish(0);
   end

@@ -11,8 +11,12 @@ build/seq/fri5t_seq.v: rtl/fri5t_seq.sv scripts/synth_seq.ys
 	ln -sf $(SEQ_LIBERTY) build/seq/sky130_fd_sc_hd__tt_025C_1v80.lib
 	yosys -q -l build/seq/synth.log scripts/synth_seq.ys
 
-build/seq/fri5t_seq.spice: build/seq/fri5t_seq.v fri5t/netlist.py
-	$(PYTHON) -m fri5t.netlist $< $@
+# Every deck connects the sequencer by this port order. Yosys does not keep the order of the
+# RTL (read_slang moves the address bus first), so it is given here.
+SEQ_PORTS := clk rst_n en we a d dis read wlen wen sae addr data
+
+build/seq/fri5t_seq.spice: build/seq/fri5t_seq.v fri5t/netlist.py scripts/seq.mk
+	$(PYTHON) -m fri5t.netlist --port-order "$(SEQ_PORTS)" $< $@
 
 # routed sequencer
 FLOW_RESULTS := build/flow/results/sky130hd/fri5t_seq/base
@@ -27,5 +31,6 @@ build/seq/fri5t_seq_routed.v: $(FLOW_RESULTS)/6_final.odb flow/write_netlist.tcl
 	mkdir -p build/seq
 	SEQUENCER_ODB=$< SEQUENCER_NETLIST=$@ openroad -no_init -no_splash -exit flow/write_netlist.tcl > build/seq/write_netlist.log
 
-build/seq/fri5t_seq_routed.spice: build/seq/fri5t_seq_routed.v $(FLOW_RESULTS)/6_final.spef build/seq/fri5t_seq.v fri5t/netlist.py
-	$(PYTHON) -m fri5t.netlist --ports-from build/seq/fri5t_seq.v --spef $(FLOW_RESULTS)/6_final.spef $< $@
+build/seq/fri5t_seq_routed.spice: build/seq/fri5t_seq_routed.v $(FLOW_RESULTS)/6_final.spef build/seq/fri5t_seq.v fri5t/netlist.py scripts/seq.mk
+	$(PYTHON) -m fri5t.netlist --ports-from build/seq/fri5t_seq.v --port-order "$(SEQ_PORTS)" \
+		--spef $(FLOW_RESULTS)/6_final.spef $< $@

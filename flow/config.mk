@@ -24,6 +24,17 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
 
+# address and data registers
+# An enable flop's clock-to-output is 0.23 ns slower than a plain flop's at the slow corner,
+# which the address ports cannot spare, so each enable becomes a mux in front of a plain flop.
+export DONT_USE_CELLS += sky130_fd_sc_hd__edfx*
+
+# hold buffers
+# The request pins' hold is timed from the clk pin and needs 0.3 to 0.5 ns more delay at the
+# slow corner. The repair would take a delay cell of 1.2 ns there, which breaks their setup,
+# so delay cells are left out and it chains plain buffers instead.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dly* sky130_fd_sc_hd__clkdlybuf*
+
 # port buffers
 # buffer_ports otherwise picks the smallest buffer, a delay cell, and puts 0.4 ns on every port.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4

@@ -97,18 +97,26 @@ def sdc_commands(text):
 
 
 def parse_period(text):
-    """Period of the single primary clock, in ns."""
-    periods = []
+    """Period of the single clock on a port or pin, in ns.
+
+    A virtual clock has no source and must run at the same period, since it stands for a
+    requester on the same clock.
+    """
+    primary, virtual = [], []
     for command in sdc_commands(text):
         if command.split()[0] != "create_clock":
             continue
         match = re.search(r"-period\s+(\S+)", command)
         if not match or not re.fullmatch(FLOAT, match.group(1)):
             raise FlowError(f"clock without a readable period: {command!r}")
-        periods.append(float(match.group(1)))
-    if len(periods) != 1:
-        raise FlowError(f"{len(periods)} primary clocks in the constraints, one expected")
-    return periods[0]
+        sourced = re.search(r"\[get_(?:ports|pins)\b", command)
+        (primary if sourced else virtual).append(float(match.group(1)))
+    if len(primary) != 1:
+        raise FlowError(f"{len(primary)} primary clocks in the constraints, one expected")
+    for period in virtual:
+        if period != primary[0]:
+            raise FlowError(f"a virtual clock of {period} ns beside the primary clock of {primary[0]} ns")
+    return primary[0]
 
 
 def parse_derate_pct(text):

@@ -15,19 +15,22 @@ module fri5t_seq (
 );
 
   // phase register, one-hot
-  logic idle, phase1, phase2, phase3;
-  logic start;
+  // Idle is held inverted, as busy, so that it resets to 0. A flop that sets is 0.4 ns slower
+  // at the slow corner, which the enable of the address and data registers cannot spare.
+  logic busy, phase1, phase2, phase3;
+  logic idle, start;
 
+  assign idle  = ~busy;
   assign start = idle & en;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      idle   <= 1'b1;
+      busy   <= 1'b0;
       phase1 <= 1'b0;
       phase2 <= 1'b0;
       phase3 <= 1'b0;
     end else begin
-      idle   <= (idle & ~en) | phase3;
+      busy   <= (busy | en) & ~phase3;
       phase1 <= start;
       phase2 <= phase1;
       phase3 <= phase2;
@@ -49,14 +52,14 @@ module fri5t_seq (
       sense_gate <= start & ~we;
     end
 
-  // address and data, captured at the start edge
-  // These are enable flops rather than flops behind a clock gate, because a gate would add its
-  // delay to their clock and so to the address, which must settle before the word line opens.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      addr <= '0;
-      data <= '0;
-    end else if (start) begin
+  // address and data
+  // The registers load at every edge while the sequencer is idle, so the edge that starts a cycle
+  // takes the requester's values and they hold until the cycle ends. The enable is busy straight
+  // from its flop, with no decode of en. Each flop has a mux in front rather than a clock gate,
+  // whose delay would add to the address. They need no reset, because reset holds busy low and
+  // the first edge loads them.
+  always_ff @(posedge clk)
+    if (!busy) begin
       addr <= a;
       data <= d;
     end

@@ -68,7 +68,7 @@ module fri5t_seq_tb;
                    $realtime, where, half, seen, want);
       end
 
-    // address and data of the cycle, whatever the inputs do meanwhile
+    // address and data from the last idle edge, whatever the inputs have done since
     held = {held_address, held_data};
     out = {addr, data};
     if ({a, d} !== held) moved++;
@@ -107,12 +107,16 @@ module fri5t_seq_tb;
     #0.25;
     clk = 1'b1;
     if (half < 99) half++;
+
+    // the address and data registers load at every edge while idle
+    if (half >= 8) begin
+      held_address = a;
+      held_data = d;
+    end
     if (en && half >= 8) begin
       spacing[writing][half < 24 ? half / 2 : 12]++;
       half = 0;
       writing = we;
-      held_address = a;
-      held_data = d;
       starts++;
     end
     #0.3 churn();

@@ -138,6 +138,22 @@ def test_two_primary_clocks_fail():
         parse_period(SESSION_SDC + "create_clock -name other -period 5.0000 [get_ports {we}]\n")
 
 
+def test_virtual_clock_at_the_same_period_is_taken():
+    assert parse_period(SESSION_SDC + "create_clock -name requester -period 2.5000 \n") == pytest.approx(2.5)
+
+
+def test_virtual_clock_at_another_period_fails():
+    with pytest.raises(FlowError):
+        parse_period(SESSION_SDC + "create_clock -name requester -period 5.0000 \n")
+
+
+def test_virtual_clock_alone_fails():
+    text = SESSION_SDC.replace("create_clock -name clk -period 2.5000 [get_ports {clk}]",
+                               "create_clock -name clk -period 2.5000")
+    with pytest.raises(FlowError):
+        parse_period(text)
+
+
 @pytest.mark.parametrize("old, new", [
     ("-early 0.9500", "-early 0,95"),
     ("-early 0.9500", "0.9500"),

@@ -1,6 +1,5 @@
-fri5t strobes from the mapped sequencer through the control buffers and the decoder
+fri5t strobes from the routed sequencer through the control buffers and the decoder
 .include vwll.sp
-.include ../build/seq/fri5t_seq.spice
 .include ../cells/fri5t_ctrl.spice
 .include ../cells/fri5t_decoder.spice
 
@@ -17,13 +16,15 @@ VCLK clk_source 0 PULSE(0 {vdd} 1.2n 100p 100p 1.15n 2.5n)
 XCLK clk_source vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 
 * controls, read at address 5 on the tick near 11.35 ns and write at address 10 near 21.35 ns
+* The write's address and we arrive just after the read's edge, as from a synchronous requester,
+* and the read must keep its own.
 VRST rst_source 0 PWL(0 0 2.5n 0 2.6n {vdd})
 VEN en_source 0 PWL(0 0 9.9n 0 10n {vdd} 23n {vdd} 23.1n 0)
-VWE we_source 0 PWL(0 0 17n 0 17.1n {vdd})
-VA0 a0_source 0 PWL(0 {vdd} 18.6n {vdd} 18.7n 0)
-VA1 a1_source 0 PWL(0 0 18.6n 0 18.7n {vdd})
-VA2 a2_source 0 PWL(0 {vdd} 18.6n {vdd} 18.7n 0)
-VA3 a3_source 0 PWL(0 0 18.6n 0 18.7n {vdd})
+VWE we_source 0 PWL(0 0 11.45n 0 11.55n {vdd})
+VA0 a0_source 0 PWL(0 {vdd} 11.45n {vdd} 11.55n 0)
+VA1 a1_source 0 PWL(0 0 11.45n 0 11.55n {vdd})
+VA2 a2_source 0 PWL(0 {vdd} 11.45n {vdd} 11.55n 0)
+VA3 a3_source 0 PWL(0 0 11.45n 0 11.55n {vdd})
 XRST rst_source vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_1
 XEN en_source vss vss vdd_bench vdd_bench en sky130_fd_sc_hd__buf_1
 XWE we_source vss vss vdd_bench vdd_bench we sky130_fd_sc_hd__buf_1
@@ -33,9 +34,12 @@ XA2 a2_source vss vss vdd_bench vdd_bench a2 sky130_fd_sc_hd__buf_1
 XA3 a3_source vss vss vdd_bench vdd_bench a3 sky130_fd_sc_hd__buf_1
 
 * sequencer, control buffers, decoder
-XSEQ clk rst_n en we dis_in read_in wlen wen_in sae_in vdd_seq vss fri5t_seq
+XSEQ clk rst_n en we a0 a1 a2 a3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dis_in read_in wlen wen_in sae_in addr0 addr1 addr2 addr3
++ data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
++ vdd_seq vss fri5t_seq
 XCTRL read_in dis_in sae_in wen_in read dis sae wen vdd vss fri5t_ctrl
-XDEC a0 a1 a2 a3 wlen read wen dis wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+XDEC addr0 addr1 addr2 addr3 wlen read wen dis wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd vwll vss fri5t_decoder
 
 * array loads

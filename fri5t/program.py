@@ -19,7 +19,11 @@ EDGE = 100e-12
 WORDS = 16
 BITS = 16
 
-# address and data change here, after DIS of the previous cycle has risen
+# A synchronous requester launches the next address, data, we and en this long after the edge
+# that starts a cycle, and the sequencer holds what it took at that edge.
+LAUNCH = 0.25e-9
+
+# trim pins change here, ahead of the cycle that they serve
 SETUP = 1.75e-9
 
 
@@ -144,12 +148,17 @@ def _pwl(name, node, points):
     return f"V{name} {node} 0 PWL(" + "\n+ ".join(rows) + ")"
 
 
+def launch_time(index):
+    """When the requester launches what cycle index takes: just after the previous cycle's start."""
+    return cycle_start(index - 1) + LAUNCH
+
+
 def _levels(values):
-    """PWL corners of a signal that takes values[k] from cycle k's setup time."""
+    """PWL corners of a signal that takes values[k] from its launch for cycle k."""
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            when = cycle_start(index) - SETUP
+            when = launch_time(index)
             points += [(when, values[index - 1]), (when + EDGE, values[index])]
     return points
 
@@ -173,11 +182,18 @@ def stimulus(ops):
                                                for a, w, s in held])))
     for bit in range(BITS):
         lines.append(_pwl(f"d{bit}", f"d{bit}_src", _levels([w[bit] for a, w, s in held])))
+    # The sequencer starts at any edge that finds it idle with en high, so after a pause en rises
+    # only in the tick before the cycle's first edge.
     enable = [0] + [int(s is not None) for a, w, s in held] + [0]
     points = [(0.0, 0)]
     for index in range(1, len(enable)):
         if enable[index] != enable[index - 1]:
-            when = EN_RISE if index == 1 else cycle_start(index - 1) - SETUP
+            if index == 1:
+                when = EN_RISE
+            elif enable[index]:
+                when = cycle_start(index - 1) - TICK + LAUNCH
+            else:
+                when = launch_time(index - 1)
             points += [(when, enable[index - 1]), (when + EDGE, enable[index])]
     lines.append(_pwl("en", "en_src", points))
     lines.append(f".param tstop={stop_time(ops) * 1e9:.3f}n")

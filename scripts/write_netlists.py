@@ -71,11 +71,15 @@ def harness():
     ]
     for net in ["en", "we", "a0", "a1", "a2", "a3"] + [f"d{j}" for j in BITS]:
         lines.append(f"X{net} {net}_src 0 0 vbench vbench {net} sky130_fd_sc_hd__buf_2")
+    address = " ".join(f"addr{n}" for n in range(4))
+    held = " ".join(f"data{j}" for j in BITS)
     lines += [
         "",
-        "* sequencer and macro",
-        "Xseq clk rst_n en we dis_in read_in wlen wen_in sae_in vseq 0 fri5t_seq",
-        f"Xmacro a0 a1 a2 a3 {data}",
+        "* sequencer and macro, with address and data through the sequencer's registers",
+        f"Xseq clk rst_n en we a0 a1 a2 a3 {data}",
+        f"+ dis_in read_in wlen wen_in sae_in {address}",
+        f"+ {held} vseq 0 fri5t_seq",
+        f"Xmacro {address} {held}",
         f"+ {outputs}",
         "+ trim0 trim1 read_in dis_in sae_in wen_in wlen vdd vwll 0 fri5t_macro",
         "",

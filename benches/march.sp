@@ -1,5 +1,5 @@
 fri5t march: checkerboard and inverse written and read on the whole macro
-.include harness.sp
+.include harness_mapped.sp
 .include stimulus/march.sp
 
 .tran 50p {tstop}

@@ -1,5 +1,5 @@
 fri5t standby: all ones and all zeros with the clock stopped
-.include harness.sp
+.include harness_mapped.sp
 .include stimulus/standby.sp
 
 * lone cells written to 1 and 0, whose supply current gives the array's share
@@ -12,13 +12,13 @@ Xone bl_one wl_one 0 vone 0 fri5t_bitcell
 Xzero 0 wl_zero 0 vzero 0 fri5t_bitcell
 
 .tran 50p {tstop} 0 10n
-.save i(vdd) i(vwll) i(vone) i(vzero)
+.save i(vdd) i(vwll) i(vseq) i(vone) i(vzero)
 
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata standby.dat i(vdd) i(vwll) i(vone) i(vzero)
+wrdata standby.dat i(vdd) i(vwll) i(vseq) i(vone) i(vzero)
 .endc
 .end

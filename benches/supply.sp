@@ -1,5 +1,5 @@
 fri5t supply: continuous checkerboard reads at 100 MHz
-.include harness.sp
+.include harness_mapped.sp
 .include stimulus/supply.sp
 
 .tran 50p {tstop}

@@ -64,7 +64,7 @@ def access(folder, vdd):
     time, data = read_wrdata(folder / "access.dat", names)
     clock, output, sense = data["v(clk)"], data["v(q15)"], data["v(xmacro.sae)"]
     slots, _ = program.cycles(program.access())
-    figures, times = {}, []
+    figures, times, steps = {}, [], []
 
     # Q is valid once it stays on its side of mid-supply, so a dip on a repeated value counts
     for index, bit, before in program.ACCESS_READS:
@@ -75,6 +75,11 @@ def access(folder, vdd):
         times.append(settled(time, output, vdd / 2, bit, start, end) - start)
         figures[f"read_{label}_ns"] = times[-1] * 1e9
         window = (time > start) & (time < end)
+        # the step that the stimulus holds fine while the latch resolves
+        edge = program.cycle_start(index)
+        fine = (time >= edge + program.FINE_FROM) & (time <= edge + program.FINE_TO)
+        steps.append(float(np.max(np.diff(time[fine]))))
+
         if bit == before:
             extreme = np.min if bit else np.max
             figures[f"q_{label}_extreme_v"] = float(extreme(output[window]))
@@ -85,10 +90,15 @@ def access(folder, vdd):
         figures[f"wl_far_{label}_ns"] = (opened - start) * 1e9
         figures[f"sae_far_{label}_ns"] = (enabled - start) * 1e9
         figures[f"bl_at_sae_{label}_v"] = value_at(time, data["v(xmacro.bl15)"], enabled)
+        resolved = crossing(time, output, vdd / 2, ("fall", "rise")[bit], enabled, end)
+        figures[f"sae_to_q_{label}_ns"] = (resolved - enabled) * 1e9
         if bit:
             # the highest the bit line reaches before DIS grounds it again
             figures["bl_ceiling_v"] = float(np.max(data["v(xmacro.bl15)"][(time > start) & (time < start + 2 * program.TICK)]))
+    figures["fine_step_max_ps"] = max(steps) * 1e12
     figures["read_access_ns"] = worst(times, "max") * 1e9
+    if max(steps) > program.FINE_STEP * 1.01:
+        raise MeasureError(f"the step reached {max(steps) * 1e12:.1f} ps while the latch resolved")
     return figures
 
 
@@ -116,7 +126,7 @@ def supply(folder, vdd):
 
 
 def standby(folder, vdd):
-    names = ["i(vdd)", "i(vwll)", "i(vone)", "i(vzero)"]
+    names = ["i(vdd)", "i(vwll)", "i(vseq)", "i(vone)", "i(vzero)"]
     time, data = read_wrdata(folder / "standby.dat", names)
     windows = program.stopped_windows(program.standby())
     figures = {}
@@ -129,16 +139,20 @@ def standby(folder, vdd):
         drawn = np.trapezoid(-data["i(vdd)"][settled], time[settled]) / span
         sourced = np.trapezoid(-data["i(vwll)"][settled], time[settled]) / span
 
+        # the sequencer is part of the macro, though the benches feed it apart
+        sequencer = np.trapezoid(-data["i(vseq)"][settled], time[settled]) / span
+
         # VWLL sinks what flows from VDD through the word-line drivers, which VDD's figure holds
         # already, so only a current that VWLL sources adds to it
-        total = drawn + max(sourced, 0.0)
+        total = drawn + sequencer + max(sourced, 0.0)
         cell_current = np.trapezoid(-data[cell][settled], time[settled]) / span
         array = cell_current * program.WORDS * program.BITS
         figures[f"vdd_{label}_ua"] = drawn * 1e6
         figures[f"vwll_sourced_{label}_ua"] = sourced * 1e6
+        figures[f"sequencer_{label}_ua"] = sequencer * 1e6
         figures[f"standby_{label}_ua"] = total * 1e6
         figures[f"array_{label}_ua"] = array * 1e6
-        figures[f"periphery_{label}_ua"] = (total - array) * 1e6
+        figures[f"periphery_{label}_ua"] = (total - sequencer - array) * 1e6
     figures["standby_ua"] = worst([figures["standby_ones_ua"], figures["standby_zeros_ua"]], "max")
     return figures
 

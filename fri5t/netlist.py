@@ -425,7 +425,8 @@ def wire_loads(parasitics, find, nodes, terminals):
     return lines
 
 
-def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_order=None, port_buses=None):
+def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_order=None, port_buses=None,
+            name=None):
     modules = parse_module(verilog_text)
     if top is None:
         if len(modules) != 1:
@@ -477,7 +478,7 @@ def convert(verilog_text, kit_pins, top=None, spef=None, kit_outputs=None, port_
         if rail in nodes:
             raise NetlistError(f"net name {rail} clashes with a supply")
 
-    lines = [f".subckt {module['name']} {' '.join(ports)} VPWR VGND"]
+    lines = [f".subckt {name or module['name']} {' '.join(ports)} VPWR VGND"]
     for cell, instance, pins in module["instances"]:
         if cell not in kit_pins:
             raise NetlistError(f"cell {cell} (instance {instance}) is not in the cell SPICE")
@@ -541,6 +542,7 @@ def main(argv=None):
     arguments.add_argument("--ports-from", help="netlist whose module of the same name gives the port order")
     arguments.add_argument("--port-order", help="port names in the order the subcircuit must have, buses by name")
     arguments.add_argument("--spef", help="extracted parasitics of a routed netlist, added as net capacitances")
+    arguments.add_argument("--name", help="subcircuit name, where it must differ from the module's")
     options = arguments.parse_args(argv)
 
     # the kit cells' own definitions follow, so the netlist stands alone in any deck
@@ -557,7 +559,7 @@ def main(argv=None):
             if port_order is not None and sorted(options.port_order.split()) != sorted(port_order):
                 raise NetlistError(f"the port order given names other ports than {options.ports_from}")
             port_order = options.port_order.split()
-        text = convert(verilog, kit_pins, options.top, spef, kit_outputs, port_order, port_buses)
+        text = convert(verilog, kit_pins, options.top, spef, kit_outputs, port_order, port_buses, options.name)
         used = {line.split()[-1] for line in text.splitlines() if line.startswith("X")}
         text += read_subckt_text(library, used)
     except (NetlistError, OSError) as error:

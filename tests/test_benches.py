@@ -20,12 +20,12 @@ def pulse(time, begin, end):
     return edge(time, begin) - edge(time, end)
 
 
-def write_access(path, zero_ns, one_ns, swap=False, dip_ns=None):
+def write_access(path, zero_ns, one_ns, swap=False, dip_ns=None, sae_ns=2.8, step=10e-12):
     """Reads of the access program: 1 after 1 in cycle 3, 0 after 1 in 4, 0 after 0 in 5, 1 after 0 in 6.
 
     dip_ns gives the start and end of a dip of the repeated 1 through ground.
     """
-    time = np.arange(0, program.stop_time(program.access()), 10e-12)
+    time = np.arange(0, program.stop_time(program.access()), step)
     start = [program.cycle_start(index) for index in range(8)]
     q15 = VDD - edge(time, start[4] + zero_ns * 1e-9) + edge(time, start[6] + one_ns * 1e-9)
     if dip_ns is not None:
@@ -34,7 +34,7 @@ def write_access(path, zero_ns, one_ns, swap=False, dip_ns=None):
     if swap:
         q15 = VDD - q15
     wl = sum(pulse(time, start[index] + 1e-9, start[index] + 4e-9) for index in range(2, 7))
-    sae = sum(pulse(time, start[index] + 2.8e-9, start[index] + 4e-9) for index in range(2, 7))
+    sae = sum(pulse(time, start[index] + sae_ns * 1e-9, start[index] + 4e-9) for index in range(2, 7))
     columns = [time, clock(time), q15, wl, wl, sae, np.full_like(time, 0.7)]
     names = "time v(clk) v(q15) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.sae) v(xmacro.bl15)"
     np.savetxt(path / "access.dat", np.column_stack(columns), header=names, comments="")
@@ -50,8 +50,15 @@ def test_access_worse_read_is_taken(tmp_path):
 
 def test_access_counts_from_tick_zero(tmp_path):
     # the 50% point of a 100 ps ramp lies 50 ps after its start
-    write_access(tmp_path, zero_ns=1.8, one_ns=1.7)
+    write_access(tmp_path, zero_ns=1.8, one_ns=1.7, sae_ns=1.2)
     assert benches.access(tmp_path, VDD)["read_access_ns"] == pytest.approx(1.85, abs=0.02)
+
+
+def test_access_times_q_from_sae(tmp_path):
+    write_access(tmp_path, zero_ns=3.2, one_ns=3.6)
+    figures = benches.access(tmp_path, VDD)
+    assert figures["sae_to_q_zero_after_one_ns"] == pytest.approx(0.40, abs=0.02)
+    assert figures["sae_to_q_one_after_zero_ns"] == pytest.approx(0.80, abs=0.02)
 
 
 def test_access_counts_a_dip_of_a_repeated_one(tmp_path):
@@ -114,3 +121,9 @@ def test_word_line_check_catches_a_second_line():
     time = np.arange(0, program.stop_time(program.march()), 20e-12)
     lines = word_lines(time, slots, lambda slot: [slot[1], (slot[1] + 1) % 16] if slot[1] == 5 else [slot[1]])
     assert benches.check_word_lines(time, lines, clock(time), VDD, slots) == 4
+
+
+def test_access_coarse_step_while_the_latch_resolves_fails(tmp_path):
+    write_access(tmp_path, zero_ns=3.2, one_ns=3.6, step=50e-12)
+    with pytest.raises(benches.MeasureError):
+        benches.access(tmp_path, VDD)

@@ -391,3 +391,13 @@ def test_command_takes_the_port_order_given(tmp_path):
     target.unlink()
     assert netlist.main(["--port-order", "clk a", str(source), str(target)]) == 1
     assert not target.exists()
+
+
+def test_command_names_the_subcircuit(tmp_path):
+    source = tmp_path / "pulse.v"
+    source.write_text(MAPPED)
+    target = tmp_path / "pulse.spice"
+    assert netlist.main(["--name", "pulse_mapped", str(source), str(target)]) == 0
+    lines = target.read_text().splitlines()
+    assert lines[0] == ".subckt pulse_mapped clk rst_n d q VPWR VGND"
+    assert ".subckt pulse " not in target.read_text()

@@ -30,9 +30,9 @@ SETUP = 1.75e-9
 # step is held to FINE_STEP from the earliest SAE at the far column to the latest close of the latch
 # over the corners. An idle source puts a breakpoint every FINE_GAP there. ngspice restarts after a
 # breakpoint at a tenth of the gap and at most doubles its step, so every step inside stays under
-# 10 ps with half the breakpoints that a 10 ps spacing would take. Times are from the cycle's edge.
+# 10 ps with about half the breakpoints of a 10 ps spacing. Times are from the cycle's edge.
 FINE_FROM, FINE_TO = 2.6e-9, 4.3e-9
-FINE_GAP, FINE_STEP = 20e-12, 10e-12
+FINE_GAP, FINE_STEP = 18e-12, 10e-12
 
 
 def checkerboard(address, inverse=False):

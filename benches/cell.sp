@@ -71,6 +71,7 @@ let qopen = -1
 let twl2 = -1
 let tread = -1
 let trestore = -1
+let qreadmin = -1
 let blread = -1
 let xmin = -1
 
@@ -88,7 +89,14 @@ meas tran q1end find v(xcell.q) at=19.9n
 * read 1 and restore
 meas tran twl2 when v(wl)=$halfv rise=1 from=20n to=29n
 meas tran tread when v(read)=$halfv fall=1 from=20n to=29n
+meas tran qreadmin min v(xcell.q) from=20n to=29n
 meas tran trestore when v(xcell.q)=$tripv rise=last from=20n to=29n
+
+* a strong pull-up can keep Q above the trip through the whole read, so it is restored as the word line opens
+if (trestore < 0) & (qreadmin > $tripv) & (twl2 > 0)
+  let trestore = twl2
+end
+
 let tstrobe = twl2 + 1.9e-9
 meas tran blread find v(bl) at=tstrobe
 meas tran xmin min v(xother.x) from=20n to=25n

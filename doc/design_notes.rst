@@ -38,11 +38,12 @@ First sweep, MA of W = 1 um and MF of W = 0.42 um (pA):
 
 MA at a grounded word line reaches a ratio of 5 over MF only at a width of about 4 um, which would
 double the bit-line capacitance. An nfet gains about a decade of leakage for every 90 mV of gate bias at
-85 C, so the word lines idle at 0.2 V on the supply pin VWLL, to which the word-line drivers pull down.
+85 C, so the word lines idle at a raised level on the supply pin VWLL, to which the word-line drivers
+pull down. It was 0.2 V in the first cut.
 The same bias is referred to Q, so a Q that rises turns MA off toward the bit line when the bit line is
 high, and the idle level costs little standby current.
 
-Chosen sizes, MA 1.5/0.15 and MF 1.68/1 (pA):
+First-cut sizes, MA 1.5/0.15 and MF 1.68/1 (pA):
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +74,117 @@ The hold ratio at fs, 85 C, 1.98 V and Q of 0.1 V is 60 with VWLL at 0.2 V, agai
 line grounded. Under continuous writes of 1 to another row of the column, the bit line is high for
 about 6 ns of each 10 ns. At fs, 85 C, 1.98 V and Q of 0.2 V, MA takes 60.9 pA out of Q with the bit line
 grounded and lets 1.16 pA in with it at VDD. Weighted 0.4 and 0.6, less MF's 0.70 pA, 23.0 pA flows out
-of Q, so the 0 holds. The hold bench at the simulator's default gmin gives 2.4 mV at fs, 85 C, 1.98 V,
-against 0.76 mV with gmin lowered.
+of Q, so the 0 holds there. At 0 C it does not, as the next section shows. The hold bench at the
+simulator's default gmin gives 2.4 mV at fs, 85 C, 1.98 V, against 0.76 mV with gmin lowered.
+
+Cold hold with mismatch
+-----------------------
+
+With the first-cut sizes (MA 1.5/0.15, MF 1.68/1) and VWLL at 0.2 V, a stored 0 sat at 36 mV at ss, 0 C
+and 1.98 V, and the highest Q of the far column over 30 mismatch samples reached 0.167 V. With VWLL at
+the low end of its tolerance the same cell fails the project's hold rows, as the table below shows.
+
+At 0 C MA works in subthreshold, so its current out of Q hardly grows once Q exceeds a few thermal
+voltages, while MF's drain leakage is mostly gate-induced and changes little with temperature. At ss and
+fs, 0 C, 1.98 V and a word line at 0.18 V, MA took 0.22 pA out of a Q at 0.1 V and MF put 0.18 pA in,
+a ratio near 1.2. The kit's mismatch model gives a 1.5/0.15 nfet a threshold sigma of about 14 mV, which
+is a factor of 1.6 in its subthreshold current, so the tail of the samples decides the hold. A short MA
+also leaks back into Q when the bit line is high. At Q of 0.1 V the current in from a bit line at VDD
+was 0.25 (ss) to 0.38 (fs) of the current out to a grounded one, so a bit line high for three quarters
+of every cycle undoes most of the hold.
+
+The cell was resized as below. The kit's nfet leaks least near 0.18 um long at 0 C and more when longer,
+while the back leakage from a high bit line falls with length. At 0.2 um it is 0.12 (ss) to 0.16 (fs)
+of the outflow, and a width of 3 um brings the outflow at VWLL's low end to 1.58 pA (ss) and 0.80 pA
+(fs), against MF's 0.18 pA. The longer, wider MA lowers the read ceiling and the 1 that it passes in a
+write, and its channel charge raises the bit line of a 0 at SAE. MF was widened to speed the read,
+since at 1 um long its drain leakage at 0 C does not grow with width (0.188 pA at 1.68 um and 0.182 pA
+at 2.5 um, ss, 0 C, Q of 0.1 V). MN and MP bring the inverter trip down by about 40 mV for the lower 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - First cut
+     - Chosen
+   * - MA
+     - 1.5/0.15
+     - 3/0.2
+   * - MF
+     - 1.68/1
+     - 2.5/1
+   * - MN
+     - 1.5/0.15
+     - 2/0.15
+   * - MP
+     - 0.42/0.5
+     - 0.42/1
+   * - VWLL nominal
+     - 0.2 V
+     - 0.22 V
+
+Figures of both cells, simulated on the schematic netlists with ``signoff sim``. The hold rows take 30
+samples at ``tt``, ``ss_cold`` and ``fs_cold``, at 0 and 85 C and 1.98 V, and ``hold_active`` runs at
+every corner at 0 and 85 C and 1.98 V. Each entry gives the worst case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - First cut
+     - Chosen
+   * - Highest stored 0, nominal
+     - ``hold``, every corner
+     - 83 mV (``ss_cold``, 0 C, 1.98 V)
+     - 13 mV (``fs_cold``, 0 C, 1.98 V)
+   * - Highest stored 0, every sample
+     - ``hold``
+     - 0.231 V (``ss_cold``, 0 C)
+     - 0.029 V (``fs_cold``, 0 C)
+   * - Highest stored 0, mean plus 3 sigma
+     - ``hold``
+     - 0.236 V (``ss_cold``, 0 C)
+     - 0.029 V (``fs_cold``, 0 C)
+   * - Stored 0 under writes of 1 to another row
+     - ``hold_active``
+     - 0.227 V (``ss_cold``, 0 C)
+     - 0.115 V (``fs_cold``, 0 C)
+   * - Read access
+     - ``access``, ``ss_cold``
+     - 3.644 ns
+     - 3.670 ns
+   * - Read access
+     - ``access``, ``fs_cold``
+     - 3.410 ns
+     - 3.474 ns
+   * - Bit line of a 1 at SAE, and its ceiling
+     - ``access``, ``ss_cold``
+     - 0.789 V, 0.854 V
+     - 0.782 V, 0.837 V
+   * - Bit line of a 1 at SAE, and its ceiling
+     - ``access``, ``fs_cold``
+     - 0.808 V, 0.871 V
+     - 0.790 V, 0.844 V
+   * - Bit line of a 0 at SAE
+     - ``access``, ``ss_cold``
+     - 0.044 V
+     - 0.095 V
+   * - Write 1 margin
+     - ``cell``, ``fs_cold``
+     - 200 mV
+     - 186 mV
+   * - Standby, all ones (array share)
+     - ``standby``, ``tt``, 85 C, 1.98 V, VWLL +20 mV
+     - not run
+     - 1.574 uA (0.716 uA)
+
+An MA of 2/0.3 with VWLL left at 0.2 V held better under bit-line activity (back leakage 0.05 of the
+outflow, 0.111 V in ``hold_active``) and drew 0.8 nA for a stored 1 at ``tt``, 85 C and 1.98 V against
+2.8 nA (one-cell operating points), but its lower ceiling made the read access 3.715 ns at ``ss_cold``
+and 3.540 ns at ``fs_cold``. The chosen cell keeps more of the access budget for mismatch. The sense
+margin of the chosen cell has not been simulated, because the margin bench does not yet drive the
+sequencer with registered inputs.
 
 Failures and fixes
 ------------------
@@ -84,7 +194,8 @@ Cold hold
    MF's off current is almost all gate-induced drain leakage (0.75 pA at 1.98 V), which barely falls with
    temperature, while MA's leakage at a 0.2 V word line falls to 0.12 pA. MF became 1.68/1 and MA
    1.5/0.15, which brings the worst case to 35 mV. The pfet's drain leakage jumps between the kit's size
-   bins (0.17 to 2.5 pA over the sizes swept), so mismatch and extraction must recheck it.
+   bins (0.17 to 2.5 pA over the sizes swept), so mismatch and extraction must recheck it. The sizes
+   changed again for mismatch and bit-line activity, as described under Cold hold with mismatch.
 
 Write 1 at fs_cold
    With MN of 1/0.15 and MP and MC of 0.42/0.35, the cell's inverter tripped at 0.713 V, against a

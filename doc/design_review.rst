@@ -70,7 +70,7 @@ Findings of the first review
      - minor
      - Hold ratio of 5 at ``fs``, 85 C, 1.98 V. The word lines idle at VWLL, which also biases MA off when
        Q rises.
-     - The DC weighting of C4 below. The 2 us retention run is not built yet.
+     - ``hold_active``, the DC weighting of C4 below.
    * - R9
      - The whole-macro decks hold about 2,800 transistors, so CI takes far more than first estimated.
      - minor
@@ -116,9 +116,9 @@ Cases of the second review
      - A 2 us retention run cannot show a stored 0 that drains too slowly under continuous writes of 1
        to another row.
      - minor
-     - At ``fs``, 85 C, 1.98 V, Q's leakage with the bit line grounded and at VDD is weighted by its share
-       of a write-1 cycle, and net outflow is required at 0.2 V.
-     - The cell characterisation in the design notes.
+     - Q's leakage with the bit line grounded and at VDD is weighted by the largest share of a cycle
+       that the bit line is high, and Q must settle under 0.2 V.
+     - ``hold_active`` at every corner, 0 and 85 C, 1.98 V (row ``hold_q0_active``).
    * - C5
      - Reads alone cannot tell the trim script which code has 120 mV of margin.
      - serious

@@ -97,8 +97,7 @@ there is smaller than the printed one (see the design notes).
 
 Not yet built: the drawn far column with its DRC, LVS and extraction, the real-number model and its
 comparison with the transistors, the datasheet, the circuit fault that moves a model figure, the
-layout fault, the 2 us retention run and the runs at the crossings of the ranges. They are listed in
-`signoff/pending`.
+layout fault and the runs at the crossings of the ranges. They are listed in `signoff/pending`.
 
 ### Run time
 

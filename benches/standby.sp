@@ -11,6 +11,9 @@ Vwl_zero wl_zero 0 PWL(0 {vwll} 2n {vwll} 2.1n {vdd} 3n {vdd} 3.1n {vwll})
 Xone bl_one wl_one 0 vone 0 fri5t_bitcell
 Xzero 0 wl_zero 0 vzero 0 fri5t_bitcell
 
+* Over the long steps of a stopped clock the trapezoidal rule rang on the supply currents, about
+* 0.36 mA from step to step, and left a bias in their average. Gear's method does not ring.
+.option method=gear
 .tran 50p {tstop} 0 10n
 .save i(vdd) i(vwll) i(vseq) i(vone) i(vzero)
 

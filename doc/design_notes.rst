@@ -186,6 +186,118 @@ and 3.540 ns at ``fs_cold``. The chosen cell keeps more of the access budget for
 margin of the chosen cell has not been simulated, because the margin bench does not yet drive the
 sequencer with registered inputs.
 
+Simulation cost and time step
+-----------------------------
+
+A whole-macro run spends its time evaluating devices at the points that the edges force, so its cost
+follows the number of transistors and of time points. The routed sequencer holds 2,370 transistors,
+half of the access deck's 4,764, because the flow chains 71 ``clkbuf_2`` on the request pins for their
+hold against the clock pin and buffers every port with ``buf_4``. The Yosys netlist holds 1,077. The
+figures below were measured at ``tt`` with ``/usr/bin/time`` around one ngspice run, on a machine that
+was running four to eight other simulations, so they are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sequencer
+     - Transistors
+     - Time points
+     - CPU (s)
+     - Memory (GB)
+   * - ``march``, 50 ps step cap
+     - routed
+     - 4,764
+     -
+     - 2,078
+     - 3.4
+   * - ``march``, 50 ps step cap
+     - Yosys netlist
+     - 3,471
+     - 17,040
+     - 1,120
+     - 2.6
+   * - ``march``, 200 ps step cap
+     - Yosys netlist
+     - 3,471
+     - MARCH_POINTS
+     - MARCH_CPU
+     - 2.6
+
+Of the 50 ps run's 17,040 points, 10,537 sat at the step cap and covered 527 of its 654 ns, so the cap
+bound the step between edges. ``march``, ``supply`` and ``standby`` judge function and the macro's
+own supply currents, so they carry the Yosys netlist of the sequencer under the name
+``fri5t_seq_mapped``, and the march's step may grow to 200 ps. The routed netlist's timing is judged by
+``access``, ``strobes`` (both with the routed netlist from the library) and the flow.
+
+The sense latch resolves within about 0.6 ns of SAE, and a coarse step moves that edge. In every read
+of ``access`` an idle source puts a breakpoint every 18 ps from 2.6 to 4.3 ns after the cycle's edge,
+which spans SAE's arrival at the far column and the latch's close at every corner. ngspice restarts
+after each breakpoint at a tenth of the gap and at most doubles its step, so no step there exceeds
+10 ps, and ``access`` fails if one does. Breakpoints 10 ps apart gave the same figures with 2.9 times
+the points of a run without them, and 20 ps apart let one step reach 10.7 ps.
+
+The options were compared at ``fs_cold`` on the access deck (routed sequencer) against a run with a
+10 ps step everywhere and the default tolerances. The criteria are those of the step check: access
+and the SAE-to-Q time of a 1 within 20 ps, the bit line of a 1 at SAE within 5 mV and the lowest Q of
+a repeated 1 within 20 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Access (ns)
+     - SAE to Q of a 1 (ns)
+     - Bit line of a 1 at SAE (V)
+     - Lowest Q of a repeated 1 (V)
+     - Word line at the far column (ns)
+     - CPU (s)
+     - Result
+   * - 10 ps step, default tolerances
+     - 3.3966
+     - 0.6229
+     - 0.8115
+     - 1.6138
+     - 1.286
+     - 835
+     - reference
+   * - 50 ps cap, breakpoints every 18 ps
+     - 3.3946
+     - 0.6267
+     - 0.8101
+     - 1.6136
+     - 1.311
+     - 351
+     - within every criterion, used
+   * - 200 ps cap, breakpoints every 18 ps
+     - 3.3957
+     - 0.6241
+     - 0.8110
+     - 1.6130
+     - 1.324
+     - 352
+     - within every criterion, no faster
+   * - 50 ps cap, breakpoints, ``bypass=1``
+     - 3.4160
+     - 0.6481
+     - 0.8011
+     - 1.6108
+     - 1.313
+     - 269
+     - SAE to Q 25 ps and bit line 10 mV off, rejected
+   * - 50 ps cap, breakpoints every 20 ps, ``bypass=1``, reltol 2e-3, abstol 1e-11, vntol 1e-5
+     - 3.4461
+     - 0.6792
+     - 0.7934
+     - 1.6045
+     - 1.326
+     - 243
+     - access 49 ps and bit line 18 mV off, rejected
+
+The word line's arrival moves by 25 to 40 ps with the coarser steps, since its edge lies outside the
+fine span, and no row depends on it. Looser tolerances and device bypass were rejected for every deck,
+although they took 31% off the march. MARCH_COMPARISON
+
 Failures and fixes
 ------------------
 
@@ -301,3 +413,27 @@ Routed netlist conversion
    The clock tree's dummy load (a ``clkinv_1``) has no output net, and OpenROAD writes ports sorted by
    name. The converter reads pin directions from the kit's LEF and gives an open output its own node, and
    takes the port order from the Yosys netlist. An open input still fails.
+
+Registered request pins and their hold
+   A, D, ``we`` and ``en`` are captured in registers behind the clock tree, while a requester launches
+   its next request from its own registers just after the pin's edge. Timed from that edge through a
+   virtual clock at 0.2 ns, the request pins needed 0.3 to 0.5 ns more delay at the slow corner. A
+   delay cell long enough took 1.2 ns there and broke setup, so the flow chains plain buffers instead. An enable flip-flop was 0.23 ns
+   slower at the slow corner than a plain one, so each load enable is a mux ahead of a ``dfxtp_1``, and
+   the registers load only while the sequencer is idle. ``make pin-timing`` gives the setup and hold of
+   each request pin from the routed netlist.
+
+Standby without the sequencer
+   The standby figure counted VDD and VWLL but not the sequencer, which the benches feed from a source
+   of its own. The sequencer is part of the macro, so its current now counts. Counted first, it came to
+   0.27 uA, for two reasons. The trapezoidal rule rang on every supply current over the 10 ns steps of
+   a stopped clock, about 0.36 mA from step to step on the sequencer's, and the average kept part of
+   it. And the clock restarts half a cycle before a stop ends, so the averaging window held the charge
+   of its first edges. The deck now integrates with Gear's method, and the window ends a cycle before
+   the stop does. The sequencer then draws 2.6 nA at tt, 85 C, 1.98 V, and the routed netlist drew
+   7.6 nA in a separate run of the sequencer alone. The VDD figure was the same to 0.1 nA either way.
+
+Whole-macro runs out of memory
+   A march at ``tt`` was stopped by the kernel (ngspice exit -9) when eight margin runs of 1.9 GB and two
+   access runs of 3.4 GB were running beside it on a machine of 24 GB. ``make signoff`` now runs as many
+   jobs at once as 4 GB each allows, at most one a core (6 on that machine).

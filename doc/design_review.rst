@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before design work began, and a second review of the plan added six cases
 (C1 to C6). Each finding below was worked with numbers from the kit's models and Liberty tables.
+The first cut was reviewed once built (F1 to F8), and the plan's changes after it were reviewed in
+turn (G1 to G4).
 The table gives the failing case, its severity, the fix and the run that covers it. A finding
 whose covering run does not exist yet says so.
 
@@ -132,3 +134,117 @@ Cases of the second review
        start.
      - ``sequencer``, with restarts after 0 to 7 idle ticks after reads and writes and en pulses inside a
        cycle.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss and fs, 0 C, 1.98 V a stored 0 sat at 36 mV, and the highest Q of the far column over 30
+       mismatch samples reached 0.167 V, so the tail of a 256-cell die reaches 0.2 V. At VWLL 20 mV
+       low it failed.
+     - serious
+     - MA 3/0.2, MF 2.5/1, MN 2/0.15, MP 0.42/1, VWLL nominal 0.22 V (design notes, cold hold with
+       mismatch).
+     - ``hold`` with 30 samples at ``tt``, ``ss_cold`` and ``fs_cold``, 0 and 85 C, 1.98 V, rows
+       ``hold_q0_samples`` (every sample) and ``hold_q0_3sigma``.
+   * - F2
+     - Under writes of 1 to another row every cycle, a stored 0 rose steadily at ss, 0 C, 1.98 V and
+       would reach 0.2 V in about a millisecond. A 2 us transient cannot show it.
+     - serious
+     - The cell of F1, whose MA leaks less back from a high bit line. Q must settle under 0.2 V when the
+       bit line is high for the largest share of a cycle that any sequence gives.
+     - ``hold_active`` at every corner, 0 and 85 C, 1.98 V, row ``hold_q0_active`` (duty-weighted DC).
+   * - F3
+     - The word-line idle supply had no tolerance in any run.
+     - serious
+     - Every deck and script takes VWLL as its nominal in ``benches/vwll.sp`` plus the corner's
+       ``vwll_delta`` (20 mV low cold, 20 mV high hot).
+     - ``hold``, ``hold_active``, ``margin``, ``march``, ``access`` and ``standby`` at every corner of the
+       locked configuration.
+   * - F4
+     - ``standby_ua`` subtracted the current that VWLL sinks, which had come from VDD through the
+       word-line drivers.
+     - serious
+     - The figure is the current drawn from VDD, plus the sequencer's, plus any current that VWLL
+       sources. Each supply is printed apart.
+     - ``standby`` at tt, 85 C, 1.98 V, VWLL 20 mV high (locked ``standby_current``).
+   * - F5
+     - A and D had to stay until DIS rose, about 7 ns into the cycle, while a synchronous requester
+       changes them about 0.3 ns after the edge.
+     - serious
+     - A, D and ``we`` are captured at the edge that starts a cycle in registers of ``fri5t_seq``, and
+       the flow times the request pins from the clock pin.
+     - ``march`` and ``access`` change A, D, ``we`` and ``en`` 0.25 ns after the edge. ``strobes`` changes
+       the address during the read and prints the highest level of every other word line. ``sequencer`` changes them
+       at every tick. ``make pin-timing`` gives each pin's setup and hold.
+   * - F6
+     - The access time was the first crossing of Q, so a repeated 1 whose Q dips through mid-supply
+       was counted valid too early.
+     - serious
+     - A read is valid from the time after which Q stays on its side of mid-supply. ``access`` reads 1
+       after 1, 0 after 1, 0 after 0 and 1 after 0 and takes the worst.
+     - ``access`` at every corner (``read_access``). ``margin`` reads a repeated 1 in every sample.
+   * - F7
+     - The DC trip overstates the margin that a read can use at the cold corners, and the slowest 1
+       sets every read's time.
+     - serious
+     - ``margin`` prints the time from SAE to Q of each read beside the DC margin. The access of every
+       mismatch sample is a project row.
+     - ``margin`` with 10 samples at every corner, row ``sample_access``. The access budget at
+       ``ss_cold`` and ``fs_cold`` is in the design notes.
+   * - F8
+     - CI took 293 to 368 CPU-minutes, over the 120 minutes that a 2-core machine allows.
+     - serious
+     - March, supply and standby carry the mapped sequencer, margin simulates fewer devices and
+       cycles, and each bench's CPU time is recorded against an allocation. The fine step is held
+       through breakpoints only while the latch resolves.
+     - The CPU table in the README, from a clean-clone run of ``.ci/run``, and the step comparison in
+       the design notes.
+
+Findings of the review of the changes
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With one bit line the latch takes a 0 only once no 1 has arrived by its deadline, so the slowest
+       1 sets every read's time.
+     - serious
+     - A dip before the access time is allowed and counted. The 0 deadline and the slowest 1 are lines
+       of the access budget.
+     - ``margin`` with 10 samples at every corner, row ``sample_access`` (at most 4 ns), and the budget
+       in the design notes.
+   * - G2
+     - Raising VWLL for the cold hold costs standby at VWLL's upper end.
+     - serious
+     - The cold hold is fixed in the cell first (F1), and VWLL rises by 20 mV only.
+     - ``standby`` at tt, 85 C, 1.98 V, VWLL 20 mV high (locked ``standby_current``).
+   * - G3
+     - A 50 ps step moved the dip of a repeated 1 by 180 mV, which a comparison of access and bit line
+       alone does not see.
+     - serious
+     - The step is held under 10 ps from SAE until the latch closes, and the comparison also holds the
+       SAE-to-Q time and the lowest Q of a repeated 1.
+     - ``access`` fails when a step in that span exceeds 10 ps. The comparison against a 10 ps run is in
+       the design notes.
+   * - G4
+     - The first cut's measured costs sum well over 150 CPU-minutes.
+     - serious
+     - Each bench has an allocation, recorded against its measured time.
+     - The CPU table in the README.

@@ -131,8 +131,9 @@ def standby(folder, vdd):
     windows = program.stopped_windows(program.standby())
     figures = {}
     for (begin, end), label, cell in zip(windows, ("ones", "zeros"), ("i(vone)", "i(vzero)")):
-        # the second half of each stop, once the nodes have settled
-        settled = (time >= (begin + end) / 2) & (time <= end)
+        # the second half of each stop, once the nodes have settled, up to a cycle before its end,
+        # since the clock restarts half a cycle early and its edges' charge would otherwise count
+        settled = (time >= (begin + end) / 2) & (time <= end - program.CYCLE)
         if end > time[-1] or np.count_nonzero(settled) < 2:
             raise MeasureError(f"the run ends before the {label} stop")
         span = time[settled][-1] - time[settled][0]

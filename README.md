@@ -6,25 +6,27 @@ by a feedback pfet and a stored 0 by the leakage of the access device into the g
 cuts off the cell's inverter, so it is unratioed and the access device can be strong. A static decoder
 opens one word line, each of the 16 columns has its own discharge device, skewed-inverter sense
 amplifier with a 2-bit trip trim, and write driver, and a small synchronous sequencer turns a 400 MHz
-clock into the strobes of a 100 MHz cycle. The headline figure is a 4 ns read access at every corner.
+clock into the strobes of a 100 MHz cycle. The sequencer also registers the address, data and write
+enable at the edge that starts a cycle, so the macro has the setup and hold of a synchronous SRAM. The
+headline figure is a 4 ns read access at every corner.
 
 ```
-            clk rst_n en we
+   clk rst_n en we A[3:0] D[15:0]
                   |
             +-----------+  dis read wlen wen sae
-            | fri5t_seq |------------------------------+
-            +-----------+                              |
-                                                +------------+
-   A[3:0] --------------------------+           | fri5t_ctrl |  READ DIS SAE WEN
-                                    |           +------------+------------------+
-                            +---------------+                                   |
-                            | fri5t_decoder |--- WL[15:0], idle at VWLL ---+    |
-                            +---------------+                              |    |
-                                                           +---------------+----+--------+
-                                                           | 16 x fri5t_column           |
-   D[15:0], TRIM[1:0] ------------------------------------>| 16 cells, discharge,        |---> Q[15:0]
-                                                           | fri5t_sense, fri5t_wdrv     |
-                                                           +-----------------------------+
+            | fri5t_seq |----------------------------------+
+            +-----------+                                  |
+               |      |                             +------------+
+          addr |      | data                        | fri5t_ctrl |  READ DIS SAE WEN
+               |      +---------------------+       +------------+--------+
+      +---------------+                     |                             |
+      | fri5t_decoder |-- WL[15:0] --+      |                             |
+      +---------------+  idle at VWLL|      |                             |
+                                     v      v                             v
+                               +-------------------------------------------+
+               TRIM[1:0] ----->| 16 x fri5t_column: 16 cells, discharge,   |---> Q[15:0]
+                               | fri5t_sense, fri5t_wdrv                   |
+                               +-------------------------------------------+
 ```
 
 ## Results

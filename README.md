@@ -134,9 +134,11 @@ printed with the run.
 
 | Command | What it does |
 |---|---|
-| `make` | installs numpy and pytest where they are missing, maps the sequencer with Yosys, takes it through the OpenROAD flow and writes both netlists as SPICE under `build/seq` |
-| `make check` | `make`, then pytest on the Python code, then `signoff run` on every configuration in `signoff/` |
+| `make` | installs numpy and pytest where they are missing, maps the sequencer with Yosys, takes it through the OpenROAD flow and writes both netlists as SPICE under `build/seq` (the Yosys one as `fri5t_seq_mapped`) |
+| `make check` | `make`, then pytest on the Python code, then `signoff run` on every configuration in `signoff/`, with as many runs at once as the cores and 4 GB of memory a run allow |
 | `make netlists` | types out the generated netlists and the bench stimulus again (they are committed) |
+| `make pin-timing` | setup and hold of the request pins from the routed sequencer, for the pin table |
+| `make crossings` | each block's shortest bench and `access` where the specification's ranges cross outside the corners, written to `doc/crossings.rst` (outside CI) |
 | `signoff sim signoff/fri5t.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what is missing and runs `make check`.
@@ -147,17 +149,35 @@ printed with the run.
 |---|---|---|
 | `clk` | input | 400 MHz clock of the sequencer |
 | `rst_n` | input | asynchronous reset, active low, to the idle state, released only while `en` is low |
-| `en`, `we` | input | sampled at the rising edge that starts a cycle |
-| `A[3:0]` | input | word address, static from before tick 0 until DIS rises |
-| `D[15:0]` | input | write data, static like the address |
+| `en`, `we` | input | registered at the rising edge of `clk` that starts a cycle |
+| `A[3:0]` | input | word address, registered at that edge |
+| `D[15:0]` | input | write data, registered at that edge |
 | `Q[15:0]` | output | read data, held until the next read's sense enable |
 | `TRIM[1:0]` | input | sense-amplifier trip code, static |
 | `VDD` | supply | 1.62 to 1.98 V |
-| `VWLL` | supply | 0.2 V, the idle level of the word lines |
+| `VWLL` | supply | 0.22 V within 20 mV, the idle level of the word lines |
 | `VSS` | supply | ground |
 
 A cycle starts at the first rising edge of `clk` with `en` high, at least four ticks after the previous
-start. `en` must be low for a whole cycle before the clock stops or `rst_n` is asserted.
+start. The request pins may change right after that edge, as for any synchronous SRAM, and must meet
+the setup and hold below, which `make pin-timing` gives from the routed sequencer at the flow's two
+Liberty corners (5% derate, `buf_2` driver, no clock uncertainty). A negative hold means that the pin
+may change before the edge.
+
+| Pin | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
+|---|---|---|---|---|
+| `en` | 0.846 | -0.087 | 0.229 | -0.006 |
+| `we` | 0.774 | -0.141 | 0.232 | -0.011 |
+| `A[3:0]` | 0.794 | -0.089 | 0.216 | 0.005 |
+| `D[15:0]` | 0.846 | -0.075 | 0.222 | 0.010 |
+
+The slow corner is `ss_100C_1v60` and the fast `ff_n40C_1v95`. Q is valid from the read access time
+on. Before it, Q may move, and on a read of the value that Q already holds it may dip briefly. `en`
+must be low for a whole cycle before the clock stops or `rst_n` is asserted.
+
+VWLL sinks the current that the word-line drivers pull from the idle word lines. It sank 11.9 uA
+during continuous checkerboard reads at tt, 1.8 V (`supply`) and 0.17 uA in standby at tt, 85 C,
+1.98 V (`standby`), and sourced no current in either run.
 
 ## Layout of the repository
 

@@ -208,13 +208,14 @@ def stimulus(ops):
     return "\n".join(lines) + "\n"
 
 
-def fine_steps(ops):
-    """An idle source whose corners hold the time step fine while each read's latch resolves."""
+def fine_steps(ops, judged):
+    """An idle source whose corners hold the time step fine while each judged read's latch resolves."""
     slots, _ = cycles(ops)
     count = round((FINE_TO - FINE_FROM) / FINE_GAP)
     points = [(0.0, 0)]
     for index, slot in enumerate(slots):
-        if slot is not None and slot[0] == "read":
+        if index in judged:
+            assert slot is not None and slot[0] == "read"
             begin = cycle_start(index) + FINE_FROM
             points += [(begin + step * FINE_GAP, 0) for step in range(count + 1)]
     pairs = [f"{time * 1e9:.3f}n 0" for time, level in points]
@@ -222,8 +223,8 @@ def fine_steps(ops):
     return "Vfine fine 0 PWL(" + "\n+ ".join(rows) + ")\nRfine fine 0 1k\n"
 
 
-# programs whose reads are timed, and so get the fine step
-FINE = {"access"}
+# the cycles of the reads that each program times, which get the fine step
+FINE = {"access": [index for index, bit, before in ACCESS_READS]}
 
 
 def main(argv=None):
@@ -236,7 +237,7 @@ def main(argv=None):
         if name in PRESETS:
             text += preset(PRESETS[name])
         if name in FINE:
-            text += fine_steps(program())
+            text += fine_steps(program(), FINE[name])
         (args.folder / f"{name}.sp").write_text(text)
 
 

@@ -8,15 +8,16 @@ def source_times(text, name):
     return [float(value) * 1e-9 for value in re.findall(r"([0-9.]+)n", body)]
 
 
-def test_fine_steps_cover_each_read_and_no_write():
+def test_fine_steps_cover_each_judged_read_and_nothing_else():
     ops = program.access()
-    times = source_times(program.fine_steps(ops), "fine")
+    judged = program.FINE["access"]
+    times = source_times(program.fine_steps(ops, judged), "fine")
     slots, _ = program.cycles(ops)
     for index, slot in enumerate(slots):
         begin = program.cycle_start(index) + program.FINE_FROM
         end = program.cycle_start(index) + program.FINE_TO
         inside = [time for time in times if begin - 1e-13 <= time <= end + 1e-13]
-        if slot[0] == "read":
+        if index in judged:
             assert len(inside) == round((program.FINE_TO - program.FINE_FROM) / program.FINE_GAP) + 1
             gaps = [later - earlier for earlier, later in zip(inside, inside[1:])]
             assert max(gaps) <= program.FINE_GAP * 1.001

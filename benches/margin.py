@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Sense margin of the far column after trim, for one corner and one mismatch sample."""
+"""Sense margin and read access of the far column after trim, for one corner and one mismatch sample."""
 
+import argparse
+import math
 import os
 import re
 import resource
@@ -11,15 +13,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fri5t import program, trim  # noqa: E402
-from fri5t.waveform import MeasureError, crossing, logic_at, parse_figures, read_wrdata, value_at  # noqa: E402
+from fri5t import program, prune, reads, trim  # noqa: E402
+from fri5t.reads import FAR, label  # noqa: E402
+from fri5t.waveform import MeasureError, crossing, logic_at, parse_figures, read_wrdata, settled, value_at  # noqa: E402
 
-FAR = 15
-ONE_WORD, ZERO_WORD = 0, 1
 CALIBRATION_VDD, CALIBRATION_TEMP = 1.8, 25
 SAMPLE_AFTER = 9e-9
-SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.3, 0.9, 0.01
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.2, 1.2, 0.005
 FAILED_MV = -999.0
+FAILED_NS = 99.0
 
 # strobe gates of one nearer column, measured at tt and 1.8 V from charge over swing
 COLUMN_LOADS = {"read": 17.3e-15, "dis": 0.82e-15, "sae": 6.1e-15, "wen": 3.8e-15}
@@ -30,12 +32,44 @@ STROBE_WIRE = {"read": 150e-15, "dis": 18e-15, "sae": 18e-15, "wen": 18e-15}
 WORD_LINE_WIRE = 15e-15
 BIT_LINE_WIRE = 9e-15
 
+# Q carries a register's D pin (1.68 fF in the typical Liberty) and 10 fF of wire
+Q_LOAD = 11.68e-15
+
+# sequencer outputs that the read path uses
+SEQUENCER_OUTPUTS = ["dis", "read", "wlen", "wen", "sae", "addr0", "addr1", "addr2", "addr3", f"data{FAR}"]
+SEQUENCER_READS = "fri5t_seq_reads"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+# step control: coarse outside the sense windows, 10 ps inside
+COARSE_STEP = 100e-12
+FINE_STEP = 10e-12
+FORCING_FREQUENCY = 15e9
+LATCH_CLOSE = 0.25e-9
+
+# SAE follows the clock edge of tick 1, so the fine step starts just ahead of that edge and holds
+# while SAE or its delayed copy in the far column is high
+OPENING = (2.55e-9, 3.4e-9)
+OPENING_RAMP = 50e-12
+
+# the calibration needs the bit line at SAE of its second read, and no more
+CALIBRATION_STOP = program.CYCLE + 3.5e-9
+
 SAVED = ["v(clk)", "v(sae)", "v(bl15)", "v(q15)"]
 SENSE_NODE = f"v(xcolumn{FAR}.xsense.sense)"
+
+# devices whose mismatch draw must agree between the transient and the trip decks
+FINGERPRINT = {f"xcolumn{FAR}.xsense.xmin": "nfet", f"xcolumn{FAR}.xsense.xmpu0": "nfet",
+               f"xcolumn{FAR}.xsense.xmdetp": "pfet", f"xcolumn{FAR}.xcell0.xma": "nfet",
+               f"xcolumn{FAR}.xcell1.xmf": "pfet"}
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds(*who):
+    usage = [resource.getrusage(kind) for kind in who or (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
 
 
 def calibration_header(text):
@@ -53,48 +87,36 @@ def calibration_header(text):
     return "\n".join(lines) + "\n"
 
 
-def reads(codes):
-    """Two writes of a 1 and a 0 into the far column, then a read of each at every code."""
-    one, zero = program.checkerboard(ONE_WORD), program.checkerboard(ZERO_WORD)
-    assert one[FAR] == 1 and zero[FAR] == 0
-    ops = [("write", ONE_WORD, one), ("write", ZERO_WORD, zero)]
-    slots = [None, None]
-    for code in codes:
-        ops += [("read", ONE_WORD, one), ("read", ZERO_WORD, zero)]
-        slots += [code, code]
-    return ops, slots
+def sequencer(folder, netlist):
+    """The library's sequencer without the cells that serve only the unused data outputs."""
+    text = netlist.read_text()
+    orders = prune.cell_pin_orders(text)
+    ports, body = prune.subckt_body(text, "fri5t_seq")
+    cells = sorted({line.split()[-1] for line in body if line[:1] in "Xx"})
+    liberty = Path(os.environ["PDK_ROOT"]) / LIBERTY
+    pins = prune.liberty_pins(liberty.read_text(), cells)
+    pruned, dropped = prune.prune(text, "fri5t_seq", SEQUENCER_READS, SEQUENCER_OUTPUTS, pins, orders)
+    path = folder / f"{SEQUENCER_READS}.spice"
+    path.write_text(pruned)
+    return path, dropped
 
 
-def trim_sources(slots, default):
-    """TRIM levels that change with the address, before the cycle starts."""
-    lines = []
-    for pin in range(2):
-        levels = [trim.code_pins(default if code is None else code)[pin] for code in slots]
-        pairs = [(0.0, levels[0])]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                when = program.cycle_start(index) - program.SETUP
-                pairs += [(when, levels[index - 1]), (when + program.EDGE, levels[index])]
-        points = " ".join(f"{time * 1e9:.2f}n {'{vdd}' if level else '0'}" for time, level in pairs)
-        lines.append(f"Vtrim{pin} trim{pin}_src 0 PWL({points})")
-    return "\n".join(lines) + "\n"
-
-
-def stimulus(ops, slots, default):
-    text = program.stimulus(ops).replace("\n+", " ")
-
-    # only the far column's data pin is wired
-    kept = []
-    for line in text.splitlines():
-        match = re.match(r"Vd(\d+) ", line)
-        if not match or int(match.group(1)) == FAR:
-            kept.append(line)
-    return "\n".join(kept) + "\n" + trim_sources(slots, default)
-
-
-def read_path():
+def column_line():
     word_lines = " ".join(f"wl{word}" for word in range(program.WORDS))
+    return (f"Xcolumn{FAR} bl{FAR} {word_lines} read dis sae wen data{FAR} trim0 trim1 q{FAR} vdd 0 fri5t_column\n"
+            f"Cq{FAR} q{FAR} 0 {Q_LOAD * 1e15:.2f}f\n")
+
+
+def read_path(code):
+    word_lines = " ".join(f"wl{word}" for word in range(program.WORDS))
+    data_pins = " ".join(f"d{bit}" if bit == FAR else "0" for bit in range(program.BITS))
+    data_outputs = " ".join(f"data{bit}" for bit in range(program.BITS))
+    pin0, pin1 = trim.code_pins(code)
     lines = [
+        "* far column first, so that the trip deck draws the same mismatch for it",
+        column_line().rstrip("\n"),
+        f"Cbl{FAR} bl{FAR} 0 {BIT_LINE_WIRE * 1e15:.0f}f",
+        "",
         "* supplies, the sequencer and the bench cells apart from the macro",
         "Vdd vdd 0 {vdd}",
         "Vwll vwll 0 {vwll}",
@@ -105,13 +127,16 @@ def read_path():
         "Xclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4",
         "Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})",
         "Xrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
+        f"Vtrim0 trim0 0 {'{vdd}' if pin0 else 0}",
+        f"Vtrim1 trim1 0 {'{vdd}' if pin1 else 0}",
     ]
-    for name in ["en", "we", "a0", "a1", "a2", "a3", f"d{FAR}", "trim0", "trim1"]:
+    for name in ["en", "we", "a0", "a1", "a2", "a3", f"d{FAR}"]:
         lines.append(f"X{name} {name}_src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
-        "* sequencer and strobes",
-        "Xseq clk rst_n en we dis_in read_in wlen wen_in sae_in vseq 0 fri5t_seq",
+        "* sequencer and strobes, unused data inputs tied low and their outputs open",
+        f"Xseq clk rst_n en we a0 a1 a2 a3 {data_pins}",
+        f"+ dis_in read_in wlen wen_in sae_in addr0 addr1 addr2 addr3 {data_outputs} vseq 0 {SEQUENCER_READS}",
         "Xctrl read_in dis_in sae_in wen_in read dis sae wen vdd 0 fri5t_ctrl",
     ]
     for strobe in ("read", "dis", "sae", "wen"):
@@ -120,61 +145,116 @@ def read_path():
     lines += [
         "",
         "* decoder and word lines",
-        f"Xdecoder a0 a1 a2 a3 wlen read wen dis {word_lines} vdd vwll 0 fri5t_decoder",
+        f"Xdecoder addr0 addr1 addr2 addr3 wlen read wen dis {word_lines} vdd vwll 0 fri5t_decoder",
     ]
     lines += [f"Cwl{word} wl{word} 0 {WORD_LINE_WIRE * 1e15:.0f}f" for word in range(program.WORDS)]
-    lines += [
-        "",
-        "* far column",
-        f"Xcolumn{FAR} bl{FAR} {word_lines} read dis sae wen d{FAR} trim0 trim1 q{FAR} vdd 0 fri5t_column",
-        f"Cbl{FAR} bl{FAR} 0 {BIT_LINE_WIRE * 1e15:.0f}f",
-        f"Xregister 0 q{FAR} 0 0 vbench vbench register sky130_fd_sc_hd__dfxtp_1",
-        f"Cq{FAR} q{FAR} 0 10f",
-        "",
-        "* the nearer columns' cells on the two word lines that open, their bit lines grounded",
-    ]
-    for word in (ONE_WORD, ZERO_WORD):
+    lines += ["", "* the nearer columns' cells on the two word lines that open, their bit lines grounded"]
+    for word in (reads.ONE_WORD, reads.ZERO_WORD):
         for column in range(OTHER_COLUMNS):
             lines.append(f"Xrow{word}_{column} 0 wl{word} read vdd 0 fri5t_bitcell")
-    lines += [
-        "",
-        "* forcing for the trip sweep, open during the transient",
-        "Rforce_bl bl15 force_bl 1e15",
-        "Vforce_bl force_bl 0 0",
-        "Rforce_sae sae force_sae 1e15",
-        "Vforce_sae force_sae 0 {vdd}",
-        "Rforce_trim0 trim0 force_trim0 1e15",
-        "Vforce_trim0 force_trim0 0 0",
-        "Rforce_trim1 trim1 force_trim1 1e15",
-        "Vforce_trim1 force_trim1 0 0",
-    ]
     return "\n".join(lines) + "\n"
 
 
-def deck(title, header, netlist, ops, slots, default, control):
-    return (f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT / 'benches/vwll.sp'}\n\n"
-            + read_path() + "\n* stimulus\n" + stimulus(ops, slots, default)
-            + f"\n.save {' '.join(SAVED + [SENSE_NODE])}\n\n.control\nset num_threads=1\n{control}.endc\n.end\n")
+def presets():
+    """Array contents as a checkerboard, and Q latched high as after a read of 1."""
+    nodes = []
+    for word in range(program.WORDS):
+        nodes.append((f"xcolumn{FAR}.xcell{word}", program.checkerboard(word)[FAR]))
+    for word in (reads.ONE_WORD, reads.ZERO_WORD):
+        nodes += [(f"xrow{word}_{column}", program.checkerboard(word)[column]) for column in range(OTHER_COLUMNS)]
+    values = []
+    for cell, bit in nodes:
+        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        values += [f"v({cell}.q)={high}", f"v({cell}.x)={low}"]
+    values += [f"v(q{FAR})={{vdd}}", f"v(xcolumn{FAR}.xsense.latch_n)=0", f"v(xcolumn{FAR}.xsense.latch)={{vdd}}"]
+    return "".join(".ic " + " ".join(values[index:index + 4]) + "\n" for index in range(0, len(values), 4))
 
 
-def transient_control(name, ops):
-    return (f"tran 100p {program.stop_time(ops) * 1e9:.3f}n\n"
-            f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.dat {' '.join(SAVED)}\n")
+def stimulus(ops):
+    text = program.stimulus(ops).replace("\n+", " ")
+
+    # only the far column's data pin is driven
+    kept = []
+    for line in text.splitlines():
+        match = re.match(r"Vd(\d+) ", line)
+        if not match or int(match.group(1)) == FAR:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
-def trip_control(vdd):
-    lines = [f"alter rforce_{node} = 1e-3" for node in ("bl", "sae", "trim0", "trim1")]
+def judged_stop(ops):
+    # the last read is judged to the end of its cycle, which the clock pin reaches a little late
+    return program.cycle_start(len(ops)) + 1e-9
+
+
+def fingerprint_lines():
+    lines = []
+    for path, kind in FINGERPRINT.items():
+        lines.append(f"print @m.{path}.msky130_fd_pr__{kind}_01v8[delvto]")
+    return "\n".join(lines) + "\n"
+
+
+def parse_fingerprint(log):
+    found = {}
+    for match in re.finditer(r"^@m\.(\S+?)\.msky130\S+\[delvto\]\s*=\s*(\S+)", log, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    missing = [path for path in FINGERPRINT if path not in found]
+    if missing:
+        raise MeasureError("no mismatch draw printed for " + ", ".join(missing))
+    return found
+
+
+def step_forcing(count):
+    gate = f"max(v(opening), max(v(sae), v(xcolumn{FAR}.xsense.sae_delayed)))"
+    omega = 2 * math.pi * FORCING_FREQUENCY
+    windows = reads.cycle_windows(count, *OPENING)
+    return ("\n* ngspice has no step limit that changes with time. Two 15 GHz sines in quadrature on dummy\n"
+            "* capacitors hold the step near 10 ps while the sense amplifier decides, and the saved steps are checked.\n"
+            + reads.envelope_source("opening", "opening", windows, OPENING_RAMP)
+            + f"Bsine sine 0 V = {gate} * sin({omega:.8g} * time)\n"
+            f"Bcosine cosine 0 V = {gate} * cos({omega:.8g} * time)\n"
+            "Csine sine 0 10p\nCcosine cosine 0 10p\n")
+
+
+def transient_deck(title, header, netlist, sequencer_path, read_list, code, stop, fine):
+    ops = reads.operations(read_list)
+    if fine:
+        step, forcing = f"tran 10p {stop * 1e9:.3f}n 0 {FINE_STEP * 1e12:.0f}p\n", ""
+    else:
+        step, forcing = f"tran 10p {stop * 1e9:.3f}n 0 {COARSE_STEP * 1e12:.0f}p\n", step_forcing(len(ops))
+    return (f"{title}\n.include {header}\n.include {netlist}\n.include {sequencer_path}\n"
+            f".include {ROOT / 'benches/vwll.sp'}\n\n"
+            + read_path(code) + forcing + "\n* stimulus\n" + stimulus(ops) + presets()
+            + f"\n.save {' '.join(SAVED)}\n\n.control\nset num_threads=1\n{step}"
+            + fingerprint_lines()
+            + f"set wr_singlescale\nset wr_vecnames\nwrdata {{name}}.dat {' '.join(SAVED)}\n.endc\n.end\n")
+
+
+def trip_deck(title, header, netlist, vdd):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'benches/vwll.sp'}", "",
+             column_line().rstrip("\n"), "", "* idle column, sense enabled, bit line forced",
+             "Vdd vdd 0 {vdd}", "Vwll vwll 0 {vwll}"]
+    lines += [f"Vwl{word} wl{word} vwll 0" for word in range(program.WORDS)]
+    lines += ["Vread read 0 0", "Vdis dis 0 0", "Vwen wen 0 0", f"Vdata data{FAR} 0 0", "Vsae sae 0 {vdd}",
+              "Vtrim0 trim0 0 0", "Vtrim1 trim1 0 0", f"Vbl bl{FAR} 0 0", "", ".control", "set num_threads=1"]
     for code in range(trim.CODES):
         pin0, pin1 = trim.code_pins(code)
-        lines += [f"alter vforce_trim0 dc = {pin0 * vdd}", f"alter vforce_trim1 dc = {pin1 * vdd}",
-                  f"dc vforce_bl {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
+        lines += [f"alter vtrim0 dc = {pin0 * vdd}", f"alter vtrim1 dc = {pin1 * vdd}",
+                  f"dc vbl {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
                   f"meas dc trip{code}_v when {SENSE_NODE}={vdd / 2} fall=1"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + fingerprint_lines() + ".endc\n.end\n"
+
+
+def trips(folder, name, header, netlist, vdd):
+    """DC trip of the far column's sense amplifier at every code, and its mismatch draw."""
+    log = run(folder, name, trip_deck(f"fri5t margin: trip sweeps, {name}", header, netlist, vdd))
+    values = parse_figures(log, [f"trip{code}_v" for code in range(trim.CODES)])
+    return [values[f"trip{code}_v"] for code in range(trim.CODES)], parse_fingerprint(log)
 
 
 def run(folder, name, text):
     path = folder / f"{name}.sp"
-    path.write_text(text)
+    path.write_text(text.replace("{name}", name))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -186,57 +266,66 @@ def run(folder, name, text):
     return log
 
 
-def read_bits(folder, name, slots, vdd):
-    """Q bit of each read cycle, None where Q sits between the logic levels."""
+def bit_line_levels(folder, name, read_list, vdd):
+    """The bit line at SAE of the lowest 1 and the highest 0 of a run."""
     time, data = read_wrdata(folder / f"{name}.dat", SAVED)
-    bits = {}
-    for index in range(len(slots)):
-        if slots[index] is None:
-            continue
-        start = crossing(time, data["v(clk)"], vdd / 2, "rise",
-                         program.cycle_start(index) - 0.2e-9, program.cycle_start(index) + 1.2e-9)
-        bits[index] = logic_at(time, data["v(q15)"], start + SAMPLE_AFTER, vdd)
-    return time, data, bits
-
-
-def calibrate(folder, header_text, netlist):
-    header = folder / "header_calibration.spice"
-    header.write_text(calibration_header(header_text))
-    ops, slots = reads(range(trim.CODES))
-    text = deck("fri5t margin: reads at every trim code, 1.8 V and 25 C", header.name, netlist,
-                ops, slots, trim.DEFAULT_CODE, transient_control("calibration", ops))
-    run(folder, "calibration", text)
-    _, _, bits = read_bits(folder, "calibration", slots, CALIBRATION_VDD)
-    pairs = []
-    for code in range(trim.CODES):
-        indices = [index for index in bits if slots[index] == code]
-        written = [1, 0]
-        read = [bits[index] if bits[index] is not None else 1 - want for index, want in zip(indices, written)]
-        pairs.append((written, read))
-    return trim.choose_code(pairs), pairs
-
-
-def judge(folder, header, netlist, code, vdd):
-    ops, slots = reads([code])
-    control = transient_control("corner", ops) + trip_control(vdd)
-    text = deck("fri5t margin: reads and trip sweeps at the corner", header, netlist,
-                ops, slots, code, control)
-    log = run(folder, "corner", text)
-    trips = parse_figures(log, [f"trip{code}_v" for code in range(trim.CODES)])
-    time, data, bits = read_bits(folder, "corner", slots, vdd)
-    levels = {}
-    for index, want in zip((2, 3), (1, 0)):
-        start = program.cycle_start(index)
+    levels = {1: [], 0: []}
+    for index, (word, bit, before) in enumerate(read_list):
+        start = crossing(time, data["v(clk)"], vdd / 2, "rise", program.cycle_start(index) - 0.2e-9,
+                         program.cycle_start(index) + 1.2e-9)
         enabled = crossing(time, data["v(sae)"], vdd / 2, "rise", start, start + program.CYCLE)
-        levels[want] = value_at(time, data["v(bl15)"], enabled)
-        if want == 1:
+        levels[bit].append(value_at(time, data["v(bl15)"], enabled))
+    return min(levels[1]), max(levels[0])
+
+
+def judge_reads(folder, name, read_list, vdd):
+    """Figures of each read of a transient run."""
+    time, data = read_wrdata(folder / f"{name}.dat", SAVED)
+    clock, strobe, output, line = data["v(clk)"], data["v(sae)"], data["v(q15)"], data["v(bl15)"]
+    figures, access, errors = {}, [], 0
+    levels = {1: [], 0: []}
+    steps = []
+    for index, (word, bit, before) in enumerate(read_list):
+        name_of = label(bit, before)
+        start = crossing(time, clock, vdd / 2, "rise", program.cycle_start(index) - 0.2e-9,
+                         program.cycle_start(index) + 1.2e-9)
+        end = start + program.CYCLE
+        if time[-1] < end:
+            raise MeasureError(f"the run ends before read {index} does")
+        enabled = crossing(time, strobe, vdd / 2, "rise", start, end)
+        closed = crossing(time, strobe, vdd / 2, "fall", enabled, end) + LATCH_CLOSE
+        levels[bit].append(value_at(time, line, enabled))
+        figures[f"sae_{name_of}_ns"] = (enabled - start) * 1e9
+        figures[f"bl_at_sae_{name_of}_v"] = levels[bit][-1]
+
+        # a fine step from SAE until the latch closes, or the timing below means little
+        steps.append(reads.max_step(time, enabled, closed))
+
+        errors += int(logic_at(time, output, start + SAMPLE_AFTER, vdd) != bit)
+        try:
+            valid = settled(time, output, vdd / 2, bit, start, end)
+        except MeasureError:
+            # Q ends the cycle on the wrong side, so the read never resolved
+            figures[f"read_{name_of}_ns"] = FAILED_NS
+            access.append(FAILED_NS * 1e-9)
+            continue
+        access.append(valid - start)
+        figures[f"read_{name_of}_ns"] = access[-1] * 1e9
+        if bit:
+            figures[f"sae_to_q_{name_of}_ns"] = (max(valid, enabled) - enabled) * 1e9
+        if bit and before:
+            figures[f"q_{name_of}_low_v"] = reads.lowest_after(time, output, enabled, end)
+        if bit and not before:
             window = (time > start) & (time < start + 2 * program.TICK)
-            ceiling = float(data["v(bl15)"][window].max())
-    errors = int(bits[2] != 1) + int(bits[3] != 0)
-    return trips, levels, ceiling, errors
+            figures["bl_ceiling_v"] = float(line[window].max())
+    figures["max_fine_step_ps"] = max(steps) * 1e12
+    return figures, access, errors, min(levels[1]), max(levels[0])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sense margin and read access of the far column")
+    parser.add_argument("--fine", action="store_true", help="a 10 ps step throughout, to check the coarse run")
+    args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -245,34 +334,74 @@ def main():
     status = 0
     figures = {}
     try:
-        code, pairs = calibrate(folder, header.read_text(), str(netlist))
+        sequencer_path, dropped = sequencer(folder, netlist)
+        figures["sequencer_cells_left_out"] = dropped
+
+        # trim code at 1.8 V and 25 C
+        spent = cpu_seconds(resource.RUSAGE_CHILDREN)
+        calibration = folder / "header_calibration.spice"
+        calibration.write_text(calibration_header(header.read_text()))
+        calibration_trips, drawn = trips(folder, "calibration_trips", calibration.name, str(netlist),
+                                         CALIBRATION_VDD)
+        text = transient_deck("fri5t margin: a read pair at 1.8 V and 25 C", calibration.name, str(netlist),
+                              sequencer_path, reads.CALIBRATION, trim.DEFAULT_CODE,
+                              program.cycle_start(0) + CALIBRATION_STOP, args.fine)
+        log = run(folder, "calibration", text)
+        if parse_fingerprint(log) != drawn:
+            raise SimulationError("the calibration deck drew other mismatch for the far column than its trip deck")
+        one, zero = bit_line_levels(folder, "calibration", reads.CALIBRATION, CALIBRATION_VDD)
+        pairs = reads.predicted_reads(one, zero, calibration_trips)
+        code = trim.choose_code(pairs)
+        figures.update({"calibration_bl_one_v": one, "calibration_bl_zero_v": zero})
         for index, (written, read) in enumerate(pairs):
             figures[f"calibration_code{index}_errors"] = sum(int(w != r) for w, r in zip(written, read))
-        trips, levels, ceiling, errors = judge(folder, str(header), str(netlist), code, vdd)
+            figures[f"calibration_trip{index}_v"] = calibration_trips[index]
+
+        figures["calibration_cpu_s"] = cpu_seconds(resource.RUSAGE_CHILDREN) - spent
+
+        # reads at the corner with that code
+        spent = cpu_seconds(resource.RUSAGE_CHILDREN)
+        corner_trips, drawn = trips(folder, "corner_trips", str(header), str(netlist), vdd)
+        text = transient_deck("fri5t margin: four reads at the corner", str(header), str(netlist), sequencer_path,
+                              reads.JUDGED, code, judged_stop(reads.operations(reads.JUDGED)), args.fine)
+        log = run(folder, "corner", text)
+        if parse_fingerprint(log) != drawn:
+            raise SimulationError("the corner deck drew other mismatch for the far column than its trip deck")
+        judged, access, errors, one, zero = judge_reads(folder, "corner", reads.JUDGED, vdd)
+        figures["corner_cpu_s"] = cpu_seconds(resource.RUSAGE_CHILDREN) - spent
+        figures.update(judged)
+        coarse = judged["max_fine_step_ps"] > FINE_STEP * 1.001e12
         figures.update({
-            "sense_margin_mv": trim.margin_mv(levels[1], levels[0], trips[f"trip{code}_v"]),
-            "untrimmed_margin_mv": trim.margin_mv(levels[1], levels[0], trips[f"trip{trim.DEFAULT_CODE}_v"]),
-            "bl_one_v": levels[1],
-            "bl_zero_v": levels[0],
-            "bl_ceiling_v": ceiling,
-            "trip_v": trips[f"trip{code}_v"],
+            "read_access_ns": max(access) * 1e9,
+            "sense_margin_mv": trim.margin_mv(one, zero, corner_trips[code]),
+            "untrimmed_margin_mv": trim.margin_mv(one, zero, corner_trips[trim.DEFAULT_CODE]),
+            "bl_one_v": one,
+            "bl_zero_v": zero,
+            "trip_v": corner_trips[code],
             "code": code,
             "corner_read_errors": errors,
         })
-        figures.update(trips)
+        figures.update({f"trip{index}_v": value for index, value in enumerate(corner_trips)})
         if errors:
             # a word read wrongly at the corner leaves no margin, whatever the levels say
             figures["sense_margin_mv"] = FAILED_MV
+            figures["untrimmed_margin_mv"] = FAILED_MV
             status = 1
-    except (SimulationError, MeasureError, trim.TrimError, ValueError) as error:
+        if coarse:
+            # a step over 10 ps while the latch decides leaves the timing and the dip untrustworthy
+            print(f"margin failed: a step of {judged['max_fine_step_ps']:.1f} ps between SAE and the latch closing")
+            figures.update({"read_access_ns": FAILED_NS, "sense_margin_mv": FAILED_MV, "untrimmed_margin_mv": FAILED_MV})
+        if figures["read_access_ns"] >= FAILED_NS or coarse:
+            status = 1
+    except (SimulationError, MeasureError, prune.PruneError, trim.TrimError, ValueError) as error:
         print(f"margin failed: {error}")
         figures.setdefault("sense_margin_mv", FAILED_MV)
         figures.setdefault("untrimmed_margin_mv", FAILED_MV)
+        figures.setdefault("read_access_ns", FAILED_NS)
         status = 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return status
 
 

@@ -1,0 +1,155 @@
+"""Cut a standard-cell netlist down to the cells that drive a chosen set of ports.
+
+A cell that drives none of the kept ports, directly or through other cells,
+is left out. Each input pin that it had on a net that is still driven is
+replaced by a capacitor of that pin's Liberty capacitance, so the cells that
+remain see the load they had.
+"""
+
+import re
+
+POWER_PINS = {"VGND", "VNB", "VPB", "VPWR"}
+
+
+class PruneError(RuntimeError):
+    pass
+
+
+def liberty_pins(text, cells):
+    """Direction and capacitance in farads of every signal pin of the named cells."""
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    if not unit:
+        raise PruneError("the Liberty file gives no capacitive_load_unit")
+    scale = float(unit.group(1)) * {"ff": 1e-15, "pf": 1e-12}[unit.group(2).lower()]
+    starts = {match.group(1): match.start() for match in re.finditer(r'\bcell\s*\(\s*"?([\w]+)"?\s*\)', text)}
+    ordered = sorted(starts.values())
+    found = {}
+    for cell in cells:
+        if cell not in starts:
+            raise PruneError(f"the Liberty file has no cell {cell}")
+        begin = starts[cell]
+        later = [start for start in ordered if start > begin]
+        body = text[begin:later[0] if later else len(text)]
+        pins = {}
+        marks = list(re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', body))
+        for index, mark in enumerate(marks):
+            block = body[mark.end():marks[index + 1].start() if index + 1 < len(marks) else len(body)]
+            direction = re.search(r'\bdirection\s*:\s*"?(\w+)"?', block)
+            if not direction:
+                raise PruneError(f"pin {mark.group(1)} of {cell} has no direction")
+            capacitance = re.search(r'(?<![\w_])capacitance\s*:\s*([\d.eE+-]+)', block)
+            pins[mark.group(1)] = (direction.group(1), float(capacitance.group(1)) * scale if capacitance else 0.0)
+        found[cell] = pins
+    return found
+
+
+def cell_pin_orders(text):
+    """Pin order of every subcircuit defined in a SPICE text."""
+    orders = {}
+    for line in joined_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            orders[words[1]] = [word for word in words[2:] if "=" not in word]
+    return orders
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_body(text, name):
+    """Port list and body lines of one subcircuit."""
+    lines = joined_lines(text)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
+                    return words[2:], body
+                body.append(inner)
+            raise PruneError(f"subcircuit {name} has no .ends")
+    raise PruneError(f"no subcircuit {name}")
+
+
+def prune(text, name, new_name, keep, pins, orders):
+    """The subcircuit name of text cut down to the cells in the fan-in of the ports in keep.
+
+    pins holds each cell's pins as liberty_pins gives them and orders each
+    cell's SPICE pin order. Returns the new subcircuit's text and the number
+    of cells left out.
+    """
+    ports, body = subckt_body(text, name)
+    missing = [port for port in keep if port not in ports]
+    if missing:
+        raise PruneError(f"{name} has no port " + ", ".join(missing))
+
+    # cells and net capacitors
+    cells, capacitors = {}, []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "Xx":
+            cell = words[-1]
+            if cell not in orders or cell not in pins:
+                raise PruneError(f"{words[0]}: no pin list for {cell}")
+            nodes = words[1:-1]
+            if len(nodes) != len(orders[cell]):
+                raise PruneError(f"{words[0]}: {len(nodes)} nodes for the {len(orders[cell])} pins of {cell}")
+            cells[words[0]] = (line, cell, dict(zip(orders[cell], nodes)))
+        elif words[0][0] in "Cc" and len(words) == 4:
+            capacitors.append((line, words[1], words[2]))
+        else:
+            raise PruneError(f"unexpected line in {name}: {line.strip()[:60]}")
+
+    # drivers
+    drivers = {}
+    for instance, (line, cell, connections) in cells.items():
+        for pin, net in connections.items():
+            if pin in POWER_PINS:
+                continue
+            if pin not in pins[cell]:
+                raise PruneError(f"{instance}: pin {pin} of {cell} is not in the Liberty file")
+            if pins[cell][pin][0] == "output":
+                if net in drivers:
+                    raise PruneError(f"net {net} has two drivers")
+                drivers[net] = instance
+
+    # fan-in of the kept ports
+    kept, frontier = set(), list(keep)
+    while frontier:
+        net = frontier.pop()
+        instance = drivers.get(net)
+        if instance is None or instance in kept:
+            continue
+        kept.add(instance)
+        line, cell, connections = cells[instance]
+        frontier += [net for pin, net in connections.items()
+                     if pin not in POWER_PINS and pins[cell][pin][0] == "input"]
+
+    # loads of the cells left out
+    used = set(ports) & set(keep)
+    for instance in kept:
+        used |= set(cells[instance][2].values())
+    loads = []
+    for instance in sorted(set(cells) - kept):
+        line, cell, connections = cells[instance]
+        for pin, net in connections.items():
+            if pin in POWER_PINS or pins[cell][pin][0] != "input":
+                continue
+            if drivers.get(net) in kept and pins[cell][pin][1] > 0:
+                loads.append(f"Cload_{instance.lstrip('Xx')}_{pin} {net} VGND {pins[cell][pin][1] * 1e15:.4g}f")
+
+    out = [f".subckt {new_name} {' '.join(ports)}"]
+    out += [cells[instance][0] for instance in cells if instance in kept]
+    out += [line for line, net, ground in capacitors if net in used]
+    out += loads
+    out.append(f".ends {new_name}")
+    return "\n".join(out) + "\n", len(cells) - len(kept)

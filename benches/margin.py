@@ -43,7 +43,7 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.li
 # step control: coarse outside the sense windows, 10 ps inside
 COARSE_STEP = 100e-12
 FINE_STEP = 10e-12
-FORCING_FREQUENCY = 15e9
+FORCING_FREQUENCY = 17e9
 LATCH_CLOSE = 0.25e-9
 
 # SAE follows the clock edge of tick 1, so the fine step starts just ahead of that edge and holds
@@ -208,8 +208,8 @@ def step_forcing(count):
     gate = f"max(v(opening), max(v(sae), v(xcolumn{FAR}.xsense.sae_delayed)))"
     omega = 2 * math.pi * FORCING_FREQUENCY
     windows = reads.cycle_windows(count, *OPENING)
-    return ("\n* ngspice has no step limit that changes with time. Two 15 GHz sines in quadrature on dummy\n"
-            "* capacitors hold the step near 10 ps while the sense amplifier decides, and the saved steps are checked.\n"
+    return ("\n* ngspice has no step limit that changes with time. Two 17 GHz sines in quadrature on dummy\n"
+            "* capacitors hold the step under 10 ps while the sense amplifier decides, and the saved steps are checked.\n"
             + reads.envelope_source("opening", "opening", windows, OPENING_RAMP)
             + f"Bsine sine 0 V = {gate} * sin({omega:.8g} * time)\n"
             f"Bcosine cosine 0 V = {gate} * cos({omega:.8g} * time)\n"

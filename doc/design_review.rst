@@ -122,8 +122,8 @@ Cases of the second review
    * - C5
      - Reads alone cannot tell the trim script which code has 120 mV of margin.
      - serious
-     - The script sees only the Q bits and takes the passing code with the lowest trip. The margin is
-       computed afterwards at the code it returned.
+     - The script sees only whether each code reads the pattern back, and takes the passing code with
+       the lowest trip. The margin is computed afterwards at the code it returned.
      - ``margin`` and the trim tests.
    * - C6
      - The first edge of a cycle after an idle period is undefined.

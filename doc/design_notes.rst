@@ -76,6 +76,204 @@ grounded and lets 1.16 pA in with it at VDD. Weighted 0.4 and 0.6, less MF's 0.7
 of Q, so the 0 holds. The hold bench at the simulator's default gmin gives 2.4 mV at fs, 85 C, 1.98 V,
 against 0.76 mV with gmin lowered.
 
+Read margin and access
+----------------------
+
+The margin bench (``benches/margin.py``) simulates one mismatch sample of the read path at one corner.
+It holds the far column, the decoder, the strobe buffers, the 30 cells of the nearer columns on the two
+word lines that open, and the routed sequencer. The other columns appear as their strobe gate
+capacitance, and Q carries 11.68 fF (a register's D pin from the typical Liberty and 10 fF of wire).
+Word 0 of the far column holds 1 and word 1 holds 0. The array is preset as a checkerboard, Q starts
+latched high as after a read of 1, and four reads follow with the address launched as
+``fri5t/program.py`` launches it: 1 after 1, 0 after 1, 0 after 0 and 1 after 0.
+
+The routed sequencer holds 2,370 transistors. The bench keeps only the cells in the fan-in of the
+outputs that a read uses (the strobes, ``addr0`` to ``addr3`` and ``data15``), which are 85 of its
+196 cells and 1,086 transistors. Every input pin of a cell left out that sat on a net still driven
+becomes a capacitor of its typical Liberty capacitance, among them the clock pins of the 15 unused
+data registers and the flow's dummy clock loads. The cut is made from the library's netlist in every
+run by ``fri5t/prune.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Meaning
+   * - ``read_access_ns``
+     - Worst of the four reads. A read's access is the time after which Q stays on the right side of
+       mid-supply until the end of its cycle, from the clock edge that starts it, so a dip counts.
+   * - ``read_one_after_zero_ns`` and the three others
+     - The access of each read.
+   * - ``sae_to_q_one_after_zero_ns``, ``sae_to_q_one_after_one_ns``
+     - SAE at the far column to Q valid, for the reads of 1. It is 0 for a repeated 1 whose Q never
+       leaves the high side.
+   * - ``q_one_after_one_low_v``
+     - Lowest Q of the repeated 1 after SAE.
+   * - ``sense_margin_mv``, ``untrimmed_margin_mv``
+     - The lower bit line of a 1 and the higher of a 0 at SAE, against the DC trip at the chosen and at
+       the default code.
+   * - ``max_fine_step_ps``
+     - Longest time step between SAE and 0.25 ns after SAE falls, over the four reads.
+   * - ``calibration_cpu_s``, ``corner_cpu_s``, ``cpu_s``
+     - CPU time of the trim choice, of the reads at the corner, and of the whole sample.
+
+A read whose Q ends its cycle on the wrong side prints 99 ns. A read whose bit is wrong 9 ns after its
+edge sets both margins to -999 mV. A step over 10 ps in the sense window fails the sample.
+
+Trim choice
+   The code is chosen at the corner's process, 1.8 V and 25 C, by the rule of ``fri5t/trim.py``. A
+   read pair at the default code gives the bit line of a 1 and of a 0 at SAE, and a DC sweep gives the
+   trip of each code. A code reads the pattern when the 1 lies above its trip and the 0 below it, and
+   the lowest such code is used. Every sample run so far chose code 0. The sweeps use a deck that
+   holds the far column alone, because the whole read path with its registers needed gmin stepping for
+   most points of a sweep (272 s for four sweeps). ngspice draws each device's mismatch in the order in
+   which it expands the instances, so the far column is the first instance of every deck, and every
+   deck prints the threshold shift of five of its devices. A sample whose decks disagree fails.
+
+Time step
+   The reads run with a 100 ps step limit, except from 2.55 ns after each read's clock edge in the
+   stimulus until the delayed copy of SAE in the far column falls. There, two 17 GHz sines in
+   quadrature on dummy 10 pF capacitors hold the step under 10 ps through the truncation error
+   control, since ngspice has no step limit that changes with time. Breakpoints every 25 ps were tried
+   first. After each breakpoint ngspice cuts the next step to a tenth and then doubles it, which took
+   four steps a breakpoint and still left steps of 12.8 ps. The sines at 15 GHz left one sample of 10
+   at tt with a step of 10.24 ps. Device bypass saved about a quarter of the CPU time but moved the bit line
+   of a 1 at SAE by 7 mV and its ceiling by 18 mV, so it is not used.
+
+Step comparison
+~~~~~~~~~~~~~~~
+
+The coarse run is ``signoff sim signoff/fri5t.toml margin --corner fs_cold --samples 10 -j 2`` (its
+samples 1 and 2), and the reference is the ``margin_fine`` bench, the same decks with a 10 ps limit
+throughout and default tolerances, run as ``signoff sim signoff/fri5t.toml margin_fine --corner
+fs_cold --samples 2 -j 2``. Differences are coarse minus fine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - Sample 1 coarse
+     - Sample 1 fine
+     - Difference
+     - Sample 2 coarse
+     - Sample 2 fine
+     - Difference
+   * - Read access (ns)
+     - 3.37848
+     - 3.37907
+     - -0.6 ps
+     - 3.39193
+     - 3.39264
+     - -0.7 ps
+   * - SAE to Q, 1 after 0 (ns)
+     - 0.55841
+     - 0.55042
+     - +8.0 ps
+     - 0.53886
+     - 0.53585
+     - +3.0 ps
+   * - SAE to Q, 1 after 1 (ns)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bit line of a 1 at SAE (V)
+     - 0.82524
+     - 0.82842
+     - -3.2 mV
+     - 0.82942
+     - 0.83110
+     - -1.7 mV
+   * - Bit line of a 0 at SAE (V)
+     - 0.05252
+     - 0.05352
+     - -1.0 mV
+     - 0.05476
+     - 0.05462
+     - +0.1 mV
+   * - Lowest Q of the repeated 1 (V)
+     - 1.61878
+     - 1.61878
+     - 0.0 mV
+     - 1.61864
+     - 1.61864
+     - 0.0 mV
+   * - Bit line of a 1 at SAE, 1.8 V and 25 C (V)
+     - 1.02063
+     - 1.02231
+     - -1.7 mV
+     - 1.02258
+     - 1.02319
+     - -0.6 mV
+   * - Largest step from SAE to the latch closing (ps)
+     - 8.64
+     - 10
+     -
+     - 8.35
+     - 10
+     -
+   * - CPU time (s)
+     - 120.3
+     - 198.1
+     -
+     - 113.6
+     - 186.8
+     -
+
+Every difference is inside the bounds of 20 ps for access and SAE to Q, 5 mV for the bit line at SAE
+and 20 mV for the lowest Q of a repeated 1. Neither sample dips on its repeated 1, so the last bound
+is met without being tested by a dip.
+
+Access budget
+~~~~~~~~~~~~~
+
+From ``signoff sim signoff/fri5t.toml margin --corner CORNER --samples 10 -j 2`` on the schematic
+netlists, times in ns from tick 0 at the sequencer's clock pin. The 0 deadline is where Q of a 0
+after a 1 passes mid-supply, which is when the latch takes a 0 if no 1 has arrived, plus the pin
+driver. The slowest 1 is the largest SAE-to-Q time of a 1 after a 0 over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - ``ss_cold``
+     - ``fs_cold``
+   * - SAE at the far column
+     - 2.838 to 2.875
+     - 2.773 to 2.807
+   * - 0 deadline at Q
+     - 3.536 to 3.632 (SAE + 0.687 to 0.787)
+     - 3.337 to 3.422 (SAE + 0.556 to 0.641)
+   * - Slowest 1, SAE to Q
+     - 0.916 (sample 5), Q at 3.759
+     - 0.747 (sample 5), Q at 3.523
+   * - Worst read access
+     - 3.759 (sample 5)
+     - 3.523 (sample 5)
+   * - Left of the 4 ns
+     - 0.241
+     - 0.477
+   * - Lowest Q of a repeated 1 (VDD 1.62 V)
+     - 1.602
+     - 1.596
+   * - Sense margin after trim, untrimmed (mV)
+     - 166.5 to 242.5, 142.6 to 212.9
+     - 197.2 to 273.2, 173.3 to 243.2
+
+The slowest 1 comes after the latest 0 deadline at both corners, and the access of that sample is the
+1's. Its repeated 1 dips by 18 mV at ``ss_cold`` and 24 mV at ``fs_cold``.
+
+Run time
+   One sample took 103 to 135 CPU-seconds at ``tt``, ``ss_cold`` and ``fs_cold``, with two samples
+   running at once on a shared 8-core machine. The trim choice took 30 to 45 s of it and the reads at
+   the corner 71 to 91 s. The allocation of 30 s a sample is not met. Most of the time goes to the
+   sequencer's 1,086 transistors and to the 10 ps windows, which take about 1,600 of the 2,500 time
+   points of the reads at the corner.
+
 Failures and fixes
 ------------------
 
@@ -146,8 +344,10 @@ Open: slow sense at the cold corners
    The trip sits at 0.56 to 0.64 V, above the 0.35 to 0.55 V aimed at, and a bit line only 120 mV above it
    is not resolved within the 1.25 ns SAE pulse at ss_cold. A wider input device saved 0.05 ns but put
    3 fF on the bit line. The DC margin that the margin bench prints is therefore larger than the margin
-   that a read at ss_cold can use. Q also dips briefly on a repeated 1 at fs_cold and ss_cold, because a 1
-   is detected later than the latch waits before it takes a 0.
+   that a read at ss_cold can use, and row ``sample_access`` holds every sample's read access to 4 ns
+   instead. Q also dips briefly on a repeated 1 at fs_cold and ss_cold, because a 1 is detected later
+   than the latch waits before it takes a 0. In the 10-sample runs of the margin bench the deepest dip
+   was 24 mV (``fs_cold``, sample 5).
 
 Open: trim range
    The current cap of the pull-up saturates above code 1 at tt and at the hot corners, so codes 1 to 3

@@ -220,8 +220,14 @@ was running four to eight other simulations, so they are upper bounds.
    * - ``march``, 200 ps step cap
      - Yosys netlist
      - 3,471
-     - MARCH_POINTS
-     - MARCH_CPU
+     - 9,985
+     - 826
+     - 2.6
+   * - ``march``, 10 ps step
+     - Yosys netlist
+     - 3,471
+     - 68,913
+     - 3,152
      - 2.6
 
 Of the 50 ps run's 17,040 points, 10,537 sat at the step cap and covered 527 of its 654 ns, so the cap
@@ -296,7 +302,15 @@ a repeated 1 within 20 mV.
 
 The word line's arrival moves by 25 to 40 ps with the coarser steps, since its edge lies outside the
 fine span, and no row depends on it. Looser tolerances and device bypass were rejected for every deck,
-although they took 31% off the march. MARCH_COMPARISON
+although they took 31% off the march. Gear's method made the march 36% slower, and a 1 ns step cap
+took only another 6% off it.
+
+The march with its 200 ps cap was compared at ``tt`` with the same deck at a 10 ps step (the rows
+above, cell of the current sizes). Both read all 512 bits right and found no word-line error. The time
+at which the far column's Q settled differed by up to 59 ps over the 32 reads (3.271 ns at worst
+against 3.214 ns), which is outside the 20 ps that a timing figure is allowed. The march prints no
+timing figure, so its cap stands, and read timing is judged only by ``access`` and ``margin``, whose
+steps are fine while the latch resolves.
 
 Read margin and access
 ----------------------

@@ -36,7 +36,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
 def run(folder, corner, at, bench):
     out = folder / f"{corner}_{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    # the nominal die on one thread, since the mismatch samples belong to the corners' own rows
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     for name, value in at.items():
         command += ["--at", f"{name}={value}"]
     started = time.time()
@@ -95,9 +96,9 @@ def write(path, results):
         "",
         "The five corners hold each process at one end of the temperature and supply ranges. These runs",
         "take the process of a corner to the other end of one or both ranges, where no corner goes, and",
-        "simulate each block's shortest bench and ``access`` on the schematic, with VWLL at the corner's",
-        "offset. A row's status is the sign-off command's judgement against the row's own limit, and",
-        "benches without rows are shown with their main figures only.",
+        "simulate each block's shortest bench and ``access`` on the schematic, nominal die only, with VWLL at",
+        "the corner's offset. A row's status is the sign-off command's judgement against the row's own",
+        "limit, and benches without rows are shown with their main figures only.",
         "",
     ]
     for label, entries in results:

@@ -144,10 +144,11 @@ Time step
 Step comparison
 ~~~~~~~~~~~~~~~
 
-The coarse run is ``signoff sim signoff/fri5t.toml margin --corner fs_cold --samples 10 -j 2`` (its
-samples 1 and 2), and the reference is the ``margin_fine`` bench, the same decks with a 10 ps limit
+The coarse runs are samples 1 to 5 of ``signoff sim signoff/fri5t.toml margin --corner fs_cold
+--samples 10 -j 2``. The reference is the ``margin_fine`` bench, the same decks with a 10 ps limit
 throughout and default tolerances, run as ``signoff sim signoff/fri5t.toml margin_fine --corner
-fs_cold --samples 2 -j 2``. Differences are coarse minus fine.
+fs_cold --samples 5 -j 2``. The table gives sample 1 and sample 5, which has the slowest 1 and the
+deepest dip of the ten. Differences are coarse minus fine.
 
 .. list-table::
    :header-rows: 1
@@ -157,23 +158,23 @@ fs_cold --samples 2 -j 2``. Differences are coarse minus fine.
      - Sample 1 coarse
      - Sample 1 fine
      - Difference
-     - Sample 2 coarse
-     - Sample 2 fine
+     - Sample 5 coarse
+     - Sample 5 fine
      - Difference
    * - Read access (ns)
      - 3.37848
      - 3.37907
      - -0.6 ps
-     - 3.39193
-     - 3.39264
-     - -0.7 ps
+     - 3.52253
+     - 3.51868
+     - +3.9 ps
    * - SAE to Q, 1 after 0 (ns)
      - 0.55841
      - 0.55042
      - +8.0 ps
-     - 0.53886
-     - 0.53585
-     - +3.0 ps
+     - 0.74709
+     - 0.74215
+     - +4.9 ps
    * - SAE to Q, 1 after 1 (ns)
      - 0
      - 0
@@ -185,48 +186,50 @@ fs_cold --samples 2 -j 2``. Differences are coarse minus fine.
      - 0.82524
      - 0.82842
      - -3.2 mV
-     - 0.82942
-     - 0.83110
-     - -1.7 mV
+     - 0.79051
+     - 0.79174
+     - -1.2 mV
    * - Bit line of a 0 at SAE (V)
      - 0.05252
      - 0.05352
      - -1.0 mV
-     - 0.05476
-     - 0.05462
-     - +0.1 mV
+     - 0.05343
+     - 0.05452
+     - -1.1 mV
    * - Lowest Q of the repeated 1 (V)
      - 1.61878
      - 1.61878
      - 0.0 mV
-     - 1.61864
-     - 1.61864
-     - 0.0 mV
+     - 1.59627
+     - 1.59762
+     - -1.4 mV
    * - Bit line of a 1 at SAE, 1.8 V and 25 C (V)
      - 1.02063
      - 1.02231
      - -1.7 mV
-     - 1.02258
-     - 1.02319
-     - -0.6 mV
+     - 0.98465
+     - 0.98558
+     - -0.9 mV
    * - Largest step from SAE to the latch closing (ps)
      - 8.64
      - 10
      -
-     - 8.35
+     - 8.52
      - 10
      -
    * - CPU time (s)
      - 120.3
-     - 198.1
+     - 172.0
      -
-     - 113.6
-     - 186.8
+     - 124.6
+     - 166.3
      -
 
-Every difference is inside the bounds of 20 ps for access and SAE to Q, 5 mV for the bit line at SAE
-and 20 mV for the lowest Q of a repeated 1. Neither sample dips on its repeated 1, so the last bound
-is met without being tested by a dip.
+Over all five samples the largest differences are 3.9 ps of access, 8.0 ps of SAE to Q, 3.2 mV on the
+bit line of a 1 and 1.1 mV on that of a 0 at SAE, and 1.4 mV on the lowest Q of a repeated 1. Every one
+is inside the bounds of 20 ps, 5 mV and 20 mV. No sample dips by more than 24 mV, so the bound on the
+dip is met without a deep dip to test it. The fine runs took 158 to 172 CPU-seconds a sample against
+109 to 125 s for the coarse ones.
 
 Access budget
 ~~~~~~~~~~~~~

@@ -3,9 +3,9 @@ corners, and write doc/crossings.rst from what the runs printed."""
 
 import argparse
 import re
+import tomllib
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,6 +31,17 @@ BENCHES = [
     ("access", "whole macro", ["read_access_ns", "sae_far_zero_after_one_ns", "bl_at_sae_one_after_zero_v"]),
 ]
 
+def row_limits():
+    """Limits of every row by its figure, from the configuration and the locked file it includes."""
+    limits = {}
+    for path in ("signoff/fri5t.limits.toml", CONFIG):
+        with open(ROOT / path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if not row.get("stretch"):
+                    limits.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max")))
+    return limits
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
 
@@ -40,10 +51,24 @@ def run(folder, corner, at, bench):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     for name, value in at.items():
         command += ["--at", f"{name}={value}"]
-    started = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (folder / f"{corner}_{bench}.log").write_text(result.stdout + result.stderr)
-    return result, time.time() - started, out
+    (folder / f"{corner}_{bench}.log").write_text(result.stdout + result.stderr + f"exit {result.returncode}\n")
+    return result.returncode, out
+
+
+def collected(folder, corner, bench):
+    """Exit code and folder of a run already made, from its log."""
+    log = folder / f"{corner}_{bench}.log"
+    if not log.exists():
+        return 1, folder / f"{corner}_{bench}"
+    text = log.read_text()
+    match = re.search(r"^exit (-?\d+)$", text, re.MULTILINE)
+    if match:
+        return int(match.group(1)), folder / f"{corner}_{bench}"
+
+    # logs written before the exit code was kept count as failed where a run did
+    failed = re.search(r"exit code|failed|not measured", text)
+    return int(bool(failed)), folder / f"{corner}_{bench}"
 
 
 def printed(out):
@@ -71,13 +96,24 @@ def rows(out):
     return found
 
 
-def outcome(result, out, wanted):
+def outcome(returncode, out, bench, wanted, limits):
     figures = printed(out)
     missing = [name for name in wanted if name not in figures]
     judged = rows(out)
     missed = [row for row in judged if row["status"].startswith("missed") and "stretch" not in row["status"]]
-    if result.returncode != 0 and not judged:
-        status = f"failed to run (exit {result.returncode})"
+
+    # rows that sample mismatch are not judged on the nominal die, so their limits are applied here
+    if not judged:
+        for name, value in figures.items():
+            for row, low, high in limits.get(f"{bench}.{name}", []):
+                ok = (low is None or value >= low) and (high is None or value <= high)
+                bound = f"at least {low}" if low is not None else f"at most {high}"
+                judged.append({"row": row, "limit": bound, "worst": f"{value:.5g}", "unit": "",
+                               "status": "met" if ok else "missed"})
+                if not ok:
+                    missed.append(judged[-1])
+    if returncode != 0 and not judged:
+        status = f"failed to run (exit {returncode})"
     elif missing:
         status = "figures missing: " + ", ".join(missing)
     elif missed:
@@ -98,19 +134,19 @@ def write(path, results):
         "take the process of a corner to the other end of one or both ranges, where no corner goes, and",
         "simulate each block's shortest bench and ``access`` on the schematic, nominal die only, with VWLL at",
         "the corner's offset. A row's status is the sign-off command's judgement against the row's own",
-        "limit, and benches without rows are shown with their main figures only.",
+        "limit. The rows that sample mismatch (``margin``'s) are held here to their limits on the nominal",
+        "die, and benches without rows are shown with their main figures only.",
         "",
     ]
     for label, entries in results:
         lines += [label, "-" * len(label), "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Bench", "     - Block", "     - Figures", "     - Rows", "     - Status",
-                  "     - Wall time (s)"]
-        for bench, block, wanted, figures, judged, status, seconds in entries:
+                  "   * - Bench", "     - Block", "     - Figures", "     - Rows", "     - Status"]
+        for bench, block, wanted, figures, judged, status in entries:
             shown = ", ".join(f"{name} = {figures[name]:.4g}" for name in wanted if name in figures) or "none"
             judged_text = ", ".join(f"{row['row']} {row['worst']} {row['unit']} ({row['limit']})"
                                     for row in judged) or "none"
             lines += [f"   * - ``{bench}``", f"     - {block}", f"     - {shown}", f"     - {judged_text}",
-                      f"     - {status}", f"     - {seconds:.0f}"]
+                      f"     - {status}"]
         lines.append("")
     path.write_text("\n".join(lines))
 
@@ -120,22 +156,27 @@ def main(argv=None):
     arguments.add_argument("--out", default="build/crossings", help="folder of the runs")
     arguments.add_argument("--jobs", type=int, default=2, help="runs at once, each on one thread")
     arguments.add_argument("--doc", default="doc/crossings.rst")
+    arguments.add_argument("--collect", action="store_true", help="write the document from the runs already made")
     options = arguments.parse_args(argv)
     folder = (ROOT / options.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     jobs = [(corner, at, label, bench, block, wanted)
             for corner, at, label in CROSSINGS for bench, block, wanted in BENCHES]
-    with ThreadPoolExecutor(options.jobs) as pool:
-        done = list(pool.map(lambda job: run(folder, job[0], job[1], job[3]), jobs))
+    if options.collect:
+        done = [collected(folder, job[0], job[3]) for job in jobs]
+    else:
+        with ThreadPoolExecutor(options.jobs) as pool:
+            done = list(pool.map(lambda job: run(folder, job[0], job[1], job[3]), jobs))
 
+    limits = row_limits()
     results, failures = [], 0
-    for (corner, at, label, bench, block, wanted), (result, seconds, out) in zip(jobs, done):
-        figures, judged, status = outcome(result, out, wanted)
+    for (corner, at, label, bench, block, wanted), (returncode, out) in zip(jobs, done):
+        figures, judged, status = outcome(returncode, out, bench, wanted, limits)
         failures += status not in ("met", "ran, no row of its own")
         if not results or results[-1][0] != label:
             results.append((label, []))
-        results[-1][1].append((bench, block, wanted, figures, judged, status, seconds))
+        results[-1][1].append((bench, block, wanted, figures, judged, status))
         print(f"{label}: {bench}: {status}")
     write(ROOT / options.doc, results)
 

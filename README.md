@@ -99,26 +99,30 @@ there is smaller than the printed one (see the design notes).
 
 Not yet built: the drawn far column with its DRC, LVS and extraction, the real-number model and its
 comparison with the transistors, the datasheet, the circuit fault that moves a model figure, the
-layout fault and the runs at the crossings of the ranges. They are listed in `signoff/pending`.
+layout fault and one trim code chosen for all columns together. They are listed in `signoff/pending`.
+The runs where the specification's ranges cross outside the corners are in `doc/crossings.rst`.
 
 ### Run time
 
-CPU time of each bench at tt, from the same run, where each ngspice run used one thread and at most
-eight ran on eight cores:
+CPU time of each bench against its allocation. The allocations add up to 150 CPU-minutes with room
+for the drawn column's check and the real-number model. Each time was measured with `/usr/bin/time`
+around one `signoff sim` (or ngspice) run at the corner named, on one thread, on a machine of 8 cores
+that was running three to six other simulations.
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| `march` | 5 corners | 1311 s at tt (915 s alone, with the Yosys netlist of the sequencer) |
-| `access` | 5 corners | 132 s |
-| `margin` | 5 corners by 10 samples | 194 s at tt, sample 1 |
-| `supply` | tt | 652 s |
-| `standby` | tt at 85 C | 681 s |
-| `hold` | 5 corners by 4 points | under 2 s |
-| `sequencer` | one | about 1 s |
-| `flow` | one | 78 s on 2 cores |
+| Bench | Runs in CI | Allocation | Measured | CI total (CPU-min) |
+|---|---|---|---|---|
+| `march` | 5 corners | 12 min a corner | 826 s at tt | about 69 |
+| `access` | 5 corners | 3 min a corner | 351 s at fs_cold (five fine reads, earlier cell) | about 29 |
+| `margin` | 5 corners by 10 samples | 30 s a sample | 103 to 135 s a sample at tt, ss_cold, fs_cold | about 100 |
+| `supply` | tt | 5 min | 313 s | 5.2 |
+| `standby` | tt at 85 C, 1.98 V | 10 min | 361 s | 6.0 |
+| `hold` | 5 corners by 4 points, 3 corners by 2 points by 30 samples | 2 min | 73 s for its 200 runs | 1.2 |
+| `hold_active` | 5 corners by 2 points | 1 min | 4 s | 0.1 |
+| `sequencer` | one | 1 min | about 1 s | under 0.1 |
+| `flow` | one | 3 min | 78 s on 2 cores | 2.6 |
+| drawn column, model | | 20 min together | not built | |
 
-The whole of `.ci/run` took 293 to 368 CPU-minutes and 44 to 54 minutes on 8 cores in two runs. The `margin` runs and the five
-`march` runs dominate, and a machine with 2 cores would need about three hours.
+CI_TOTAL
 
 The design choices, and every failure met while building, are in `doc/design_notes.rst`. The plan's
 review, with the run that covers each finding, is in `doc/design_review.rst`.

@@ -234,7 +234,8 @@ Of the 50 ps run's 17,040 points, 10,537 sat at the step cap and covered 527 of 
 bound the step between edges. ``march``, ``supply`` and ``standby`` judge function and the macro's
 own supply currents, so they carry the Yosys netlist of the sequencer under the name
 ``fri5t_seq_mapped``, and the march's step may grow to 200 ps. The routed netlist's timing is judged by
-``access``, ``strobes`` (both with the routed netlist from the library) and the flow.
+``access`` and ``strobes`` (both with the routed netlist from the library), by ``margin`` (the part of
+it that drives the read path) and by the flow.
 
 The sense latch resolves within about 0.6 ns of SAE, and a coarse step moves that edge. In every read
 of ``access`` an idle source puts a breakpoint every 18 ps from 2.6 to 4.3 ns after the cycle's edge,

@@ -104,9 +104,10 @@ Cases of the second review
      - serious
      - The decks simulate the flow's routed netlist with its extracted wire capacitance, and the clock
        gate is fed from the clock pin with no tree stage ahead of it.
-     - ``access``, ``margin``, ``march``, ``supply`` and ``standby`` simulate the routed netlist with its
-       SPEF capacitances. The flow's hook takes the tree buffers off the clock gate, so SAE follows
-       ``clk`` by 0.49 ns at the flow's slow corner instead of 1.02 ns.
+     - ``access`` and ``strobes`` simulate the routed netlist with its SPEF capacitances, and ``margin``
+       the part of it that drives the read path. ``march``, ``supply`` and ``standby``, which judge
+       function and currents, carry the Yosys netlist. The flow's hook takes the tree buffers off the
+       clock gate, so SAE follows ``clk`` by 0.49 ns at the flow's slow corner instead of 1.02 ns.
    * - C3
      - Trimming each sample at its own corner hides a chip whose one static code misses 120 mV at the
        other end of its supply and temperature range.

@@ -655,3 +655,11 @@ Whole-macro runs out of memory
    A march at ``tt`` was stopped by the kernel (ngspice exit -9) when eight margin runs of 1.9 GB and two
    access runs of 3.4 GB were running beside it on a machine of 24 GB. ``make signoff`` now runs as many
    jobs at once as 4 GB each allows, at most one a core (6 on that machine).
+
+Reset test raced the unreset registers
+   The reset test on the mapped netlist found the address and data outputs unknown at the first clock
+   edge inside reset, 20 outputs in one sample. Those registers have no reset and take A and D at every
+   idle edge, and the cell models' unit delay put their first value exactly at the sampling instant,
+   1 ns after the edge. In silicon they settle well before it, and WLEN and WEN, which are reset, keep
+   every word line and write driver shut meanwhile. The test now samples 1.1 ns after each edge. Before
+   the first edge the address and data outputs are unknown, which the datasheet must state.

@@ -54,13 +54,14 @@ module fri5t_seq_reset_tb;
 
   // one half tick
   // rst_n moves half a nanosecond into the half tick, away from both clock edges. Outputs are
-  // sampled one nanosecond in, after the unit delay of the cell flops.
+  // sampled 1.1 ns in, after the unit delay of the cell flops. A sample at exactly 1 ns raced the
+  // first load of the address and data registers, which have no reset.
   task automatic half_tick(input logic level, input logic move_reset, input logic reset_value);
     clk = level;
     #0.5;
     if (move_reset) rst_n = reset_value;
-    #0.5 sample(level ? "rise" : "fall");
-    #0.25;
+    #0.6 sample(level ? "rise" : "fall");
+    #0.15;
   endtask
 
   task automatic tick(input logic enable, input logic write);

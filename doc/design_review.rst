@@ -205,10 +205,12 @@ Findings of the review of the first cut
    * - F8
      - CI took 293 to 368 CPU-minutes, over the 120 minutes that a 2-core machine allows.
      - serious
-     - March, supply and standby carry the mapped sequencer, margin simulates fewer devices and
-       cycles, and each bench's CPU time is recorded against an allocation. The fine step is held
-       through breakpoints only while the latch resolves.
-     - The CPU table in the README, from a clean-clone run of ``.ci/run``, and the step comparison in
+     - March, supply and standby carry the Yosys netlist of the sequencer, the march's step may grow
+       to 200 ps, margin simulates only the part of the routed sequencer that drives the read path and
+       predicts its trim reads, and each bench's CPU time is recorded against an allocation. The fine
+       step is held only while the latch resolves. Not yet met: the clean-clone CI took about 250
+       CPU-minutes, 140 of them in ``margin``, and the march at ``tt`` ran 14 minutes.
+     - The CPU table in the README, from a clean-clone run of ``.ci/run``, and the step comparisons in
        the design notes.
 
 Findings of the review of the changes
@@ -247,5 +249,6 @@ Findings of the review of the changes
    * - G4
      - The first cut's measured costs sum well over 150 CPU-minutes.
      - serious
-     - Each bench has an allocation, recorded against its measured time.
+     - Each bench has an allocation, recorded against its measured time. ``margin``, ``march`` and
+       ``access`` still exceed theirs.
      - The CPU table in the README.

@@ -32,70 +32,84 @@ headline figure is a 4 ns read access at every corner.
 ## Results
 
 The figures below come from `signoff run signoff/fri5t.toml` as `make check` runs it on a clean clone
-(SIGNOFF OPEN, 18 of 19 rows met). Transistor figures are simulated on the schematic netlists, with the
-routed sequencer and estimated wire capacitance, since no block is drawn yet. The flow figures come from
+(SIGNOFF OPEN, every row met but the model's, which is not built). Transistor figures are simulated on
+the schematic netlists with estimated wire capacitance, since no block is drawn yet. `access` and
+`strobes` carry the routed sequencer with its extracted net capacitances, `margin` the part of it that
+drives the read path, and `march`, `supply` and `standby` the Yosys netlist. The flow figures come from
 OpenSTA on the routed sequencer, and the sequencer figures from Icarus on its RTL and mapped netlist.
+VWLL is 0.22 V, 20 mV low at `ss_cold` and `fs_cold` and 20 mV high at `ff_hot` and `sf_hot`.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 3.65 ns | ss_cold | schematic | met |
-| read_access_stretch | at most 3 ns at tt | 3.22 ns | tt | schematic | missed (stretch) |
-| sense_margin | at least 120 mV | 165 mV | ss_cold, sample 7 | schematic, 10 samples | met |
-| sense_margin_untrimmed | at least 120 mV | 143 mV | ss_cold, sample 7 | schematic, 10 samples | met (stretch) |
+| read_access | at most 4 ns | 3.66 ns | ss_cold | schematic | met |
+| read_access_stretch | at most 3 ns at tt | 3.20 ns | tt | schematic | missed (stretch) |
+| sample_access (project's own) | at most 4 ns | 3.78 ns | ss_cold, sample 5 | schematic, 10 samples | met |
+| sense_margin | at least 120 mV | 158 mV | ss_cold, sample 5 | schematic, 10 samples | met |
+| sense_margin_untrimmed | at least 120 mV | 134 mV | ss_cold, sample 5 | schematic, 10 samples | met (stretch) |
 | checkerboard_errors | at most 0 | 0 | every corner | schematic | met |
 | function_typical | at least 512 | 512 | tt | schematic | met |
 | function | at least 512 | 512 | every corner | schematic | met |
 | word_line_errors (project's own) | at most 0 | 0 | every corner | schematic | met |
-| hold_q0 | at most 0.2 V | 0.036 V | ss_cold process, 0 C, 1.98 V | schematic | met |
-| read_current | at most 400 uA | 311 uA | tt | schematic | met |
-| standby_current | at most 2 uA | 0.67 uA | tt, 85 C | schematic | met |
+| hold_q0 | at most 0.2 V | 0.013 V | fs_cold process, 0 C, 1.98 V | schematic | met |
+| hold_q0_samples (project's own) | at most 0.2 V | 0.029 V | fs_cold, 0 C, 1.98 V, sample 15 | schematic, 30 samples | met |
+| hold_q0_3sigma (project's own) | at most 0.2 V | 0.029 V | fs_cold, 0 C, 1.98 V | schematic, 30 samples | met |
+| hold_q0_active (project's own) | at most 0.2 V | 0.116 V | fs_cold, 0 C, 1.98 V | schematic | met |
+| read_current | at most 400 uA | 329 uA | tt | schematic | met |
+| standby_current | at most 2 uA | 1.39 uA | tt, 85 C, 1.98 V, VWLL +20 mV | schematic | met |
 | model_access | at most 15% | not measured | | | open, no model yet |
 | sequencer_bench | at most 0 | 0 | | RTL | met |
 | sequencer_reset | at most 0 | 0 | | RTL and mapped netlist | met |
 | flow_violations | at most 0 | 0 | | routed layout | met |
 | flow_period | at most 2.5 ns | 2.5 ns | | routed layout | met |
 | flow_derate | at least 5% | 5% | | routed layout | met |
-| flow_setup_slow | at least 0 | 0.133 ns | flow slow corner | routed layout | met |
-| flow_hold_slow | at least 0 | 0.363 ns | flow slow corner | routed layout | met |
-| flow_setup_fast | at least 0 | 0.882 ns | flow fast corner | routed layout | met |
-| flow_hold_fast | at least 0 | 0.156 ns | flow fast corner | routed layout | met |
+| flow_setup_slow | at least 0 | 0.05 ns | flow slow corner | routed layout | met |
+| flow_hold_slow | at least 0 | 0.225 ns | flow slow corner | routed layout | met |
+| flow_setup_fast | at least 0 | 0.788 ns | flow fast corner | routed layout | met |
+| flow_hold_fast | at least 0 | 0.140 ns | flow fast corner | routed layout | met |
 
-Every figure at every corner, from the same run (schematic). Margins are the range over the 10
-mismatch samples, and hold is the range over 0 and 85 C and 1.62 and 1.98 V at each corner's process.
-The table was typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
+Every figure at every corner, from the same run (schematic). Margins and sample access are the range
+over the 10 mismatch samples, hold is the range over 0 and 85 C and 1.62 and 1.98 V at each corner's
+process, and the project's hold rows are the range over 0 and 85 C at 1.98 V. The table was typed out
+by `scripts/results_table.py` from the run's `spec/values.csv`.
 
 | Row | Unit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| read_access | ns | 3.218 | 3.647 | 3.055 | 3.415 | 3.131 |
-| sense_margin | mV | 406.6 to 456.9 | 165 to 228.7 | 484.3 to 522.4 | 205.3 to 254.2 | 458.9 to 496.5 |
-| sense_margin_untrimmed | mV | 389.6 to 441.3 | 142.7 to 206.2 | 486.3 to 524.7 | 183.1 to 231.9 | 459.4 to 498.1 |
+| read_access | ns | 3.201 | 3.662 | 3.037 | 3.458 | 3.114 |
+| sample_access | ns | 3.184 to 3.237 | 3.546 to 3.783 | 3.023 to 3.056 | 3.376 to 3.582 | 3.099 to 3.138 |
+| sense_margin | mV | 373.5 to 424.1 | 157.6 to 218 | 418.9 to 453.7 | 182 to 242.2 | 392.5 to 427 |
+| sense_margin_untrimmed | mV | 354 to 397.8 | 133.7 to 196.2 | 420.9 to 455.2 | 158.2 to 217.9 | 393.4 to 427.6 |
 | checkerboard_errors | | 0 | 0 | 0 | 0 | 0 |
 | function | | 512 | 512 | 512 | 512 | 512 |
 | word_line_errors | | 0 | 0 | 0 | 0 | 0 |
-| hold_q0 | V | 0.0001582 to 0.00593 | 0.0004538 to 0.03622 | 5.832e-05 to 0.001293 | 0.0005142 to 0.03486 | 4.895e-05 to 0.001223 |
-| read_current | uA | 311 | | | | |
-| standby_current | uA | 0.6669 | | | | |
+| hold_q0 | V | 7.185e-05 to 0.001957 | 0.0001748 to 0.006486 | 2.986e-05 to 0.0006098 | 0.0002838 to 0.01313 | 1.824e-05 to 0.0003163 |
+| hold_q0_samples | V | 0.0001145 to 0.003786 | 0.0002818 to 0.01299 | | 0.0004536 to 0.02882 | |
+| hold_q0_3sigma | V | 9.856e-05 to 0.003786 | 0.0002427 to 0.01295 | | 0.0003908 to 0.02852 | |
+| hold_q0_active | V | 0.08471 to 0.09068 | 0.08517 to 0.09209 | 0.08499 to 0.09522 | 0.0913 to 0.1155 | 0.08008 to 0.08999 |
+| read_current | uA | 328.8 | | | | |
+| standby_current | uA | 1.392 | | | | |
 
 The read path at each corner, from the `access` runs of the same sign-off (ns from tick 0 at the
-sequencer's clock pin, bit line in V):
+sequencer's clock pin, bit line in V). The read access is the worst of a 1 after a 1, a 0 after a 1,
+a 0 after a 0 and a 1 after a 0, each counted from the time after which Q stays on its side of
+mid-supply. Q never left its side on the repeated reads.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| word line at the far column | 1.08 | 1.64 | 0.87 | 1.31 | 0.96 |
-| SAE at the far column | 2.74 | 2.84 | 2.69 | 2.79 | 2.72 |
-| read of 1 after 0 | 2.97 | 3.65 | 2.85 | 3.41 | 2.89 |
-| read of 0 after 1 | 3.22 | 3.57 | 3.06 | 3.38 | 3.13 |
-| bit line of a 1 at SAE | 1.037 | 0.787 | 1.281 | 0.807 | 1.275 |
-| bit-line ceiling of a 1 | 1.142 | 0.857 | 1.425 | 0.871 | 1.420 |
-| bit line of a 0 at SAE | 0.052 | 0.045 | 0.070 | 0.041 | 0.069 |
+| word line at the far column | 1.12 | 1.68 | 0.88 | 1.35 | 1.01 |
+| SAE at the far column | 2.73 | 2.83 | 2.68 | 2.77 | 2.71 |
+| read of 1 after 0 | 2.96 | 3.66 | 2.83 | 3.46 | 2.87 |
+| read of 0 after 1 | 3.20 | 3.56 | 3.04 | 3.36 | 3.11 |
+| SAE to Q, 1 after 0 | 0.230 | 0.830 | 0.149 | 0.690 | 0.163 |
+| SAE to Q, 0 after 1 | 0.473 | 0.725 | 0.352 | 0.590 | 0.405 |
+| lowest Q of a repeated 1 | 1.799 | 1.612 | 1.978 | 1.604 | 1.978 |
+| bit line of a 1 at SAE | 1.013 | 0.782 | 1.236 | 0.791 | 1.235 |
+| bit-line ceiling of a 1 | 1.082 | 0.837 | 1.333 | 0.844 | 1.339 |
+| bit line of a 0 at SAE | 0.105 | 0.096 | 0.127 | 0.084 | 0.131 |
 
-Standby at tt, 85 C is 0.67 uA with every cell storing 1 (0.28 uA of it the array, taken from a lone
-cell times 256) and 0.40 uA with every cell storing 0 (0.01 uA the array). The word-line supply VWLL
-sinks 6.9 uA during continuous reads.
-
-The margin is the bit line at SAE against the trip from a DC sweep. At the cold corners a bit line
-120 mV over the trip is not resolved within the 1.25 ns SAE pulse, so the margin that a read can use
-there is smaller than the printed one (see the design notes).
+Standby at tt, 85 C, 1.98 V with VWLL 20 mV high is 1.39 uA with every cell storing 1 (0.72 uA of it
+the array, taken from a lone cell times 256, and 2.6 nA the sequencer) and 0.71 uA with every cell
+storing 0. The cold corners' access budget, with the 0 deadline and the slowest 1 of the mismatch
+samples, is in the design notes.
 
 Not yet built: the drawn far column with its DRC, LVS and extraction, the real-number model and its
 comparison with the transistors, the datasheet, the circuit fault that moves a model figure, the
@@ -104,25 +118,33 @@ The runs where the specification's ranges cross outside the corners are in `doc/
 
 ### Run time
 
-CPU time of each bench against its allocation. The allocations add up to 150 CPU-minutes with room
-for the drawn column's check and the real-number model. Each time was measured with `/usr/bin/time`
-around one `signoff sim` (or ngspice) run at the corner named, on one thread, on a machine of 8 cores
-that was running three to six other simulations.
+Each bench's time against its allocation. The allocations add up to 150 CPU-minutes with room for the
+drawn column's check and the real-number model. The measured times are those of the clean-clone run
+of `.ci/run` above, where every ngspice run used one thread and six ran at once on eight cores, so a
+run's time from its first file to its last is its CPU time within a few percent.
 
-| Bench | Runs in CI | Allocation | Measured | CI total (CPU-min) |
+| Bench | Runs in CI | Allocation (CPU-min) | Measured, one run | Measured, all runs (CPU-min) |
 |---|---|---|---|---|
-| `march` | 5 corners | 12 min a corner | 826 s at tt | about 69 |
-| `access` | 5 corners | 3 min a corner | 351 s at fs_cold (five fine reads, earlier cell) | about 29 |
-| `margin` | 5 corners by 10 samples | 30 s a sample | 103 to 135 s a sample at tt, ss_cold, fs_cold | about 100 |
-| `supply` | tt | 5 min | 313 s | 5.2 |
-| `standby` | tt at 85 C, 1.98 V | 10 min | 361 s | 6.0 |
-| `hold` | 5 corners by 4 points, 3 corners by 2 points by 30 samples | 2 min | 73 s for its 200 runs | 1.2 |
-| `hold_active` | 5 corners by 2 points | 1 min | 4 s | 0.1 |
-| `sequencer` | one | 1 min | about 1 s | under 0.1 |
-| `flow` | one | 3 min | 78 s on 2 cores | 2.6 |
-| drawn column, model | | 20 min together | not built | |
+| `march` | 5 corners | 60 (12 a corner) | 804 to 869 s | 69.6 |
+| `access` | 5 corners | 15 (3 a corner) | 316 to 357 s | 28.5 |
+| `margin` | 5 corners by 10 samples | 25 (30 s a sample) | 169 s a sample on average, 225 s at most | 140.6 |
+| `supply` | tt | 5 | 320 s | 5.3 |
+| `standby` | tt at 85 C, 1.98 V | 10 | 374 s | 6.2 |
+| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | 0.5 s at most | 1.3 |
+| `hold_active` | 5 corners by 2 points | 1 | 0.3 s at most | 0.1 |
+| `sequencer`, `flow`, build, pytest, faults | one each | 12 | flow 61 s of routing on 2 cores | about 4 |
+| drawn column, model | | 20 | not built | |
 
 CI_TOTAL
+
+The whole of CI is therefore not yet within its 150 CPU-minutes, and on a machine of 2 cores it would
+take about two hours. `margin` costs five times its allocation. Each sample simulates the 1,086
+transistors of the routed sequencer that drive the read path, and holds a step under 10 ps from SAE
+until the latch closes in each of its four reads, which takes about two thirds of its time points.
+`march` misses its allocation by a sixth, and its run at tt took 14.1 minutes, over the 12 minutes
+that one ngspice run may take there. `access` takes about twice its allocation. What
+was tried, and what each option cost and changed, is in the design notes (simulation cost and time
+step, and the margin bench's run time).
 
 The design choices, and every failure met while building, are in `doc/design_notes.rst`. The plan's
 review, with the run that covers each finding, is in `doc/design_review.rst`.

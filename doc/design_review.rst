@@ -208,8 +208,8 @@ Findings of the review of the first cut
      - March, supply and standby carry the Yosys netlist of the sequencer, the march's step may grow
        to 200 ps, margin simulates only the part of the routed sequencer that drives the read path and
        predicts its trim reads, and each bench's CPU time is recorded against an allocation. The fine
-       step is held only while the latch resolves. Not yet met: the clean-clone CI took about 250
-       CPU-minutes, 140 of them in ``margin``, and the march at ``tt`` ran 14 minutes.
+       step is held only while the latch resolves. Not yet met: the clean-clone CI took 269
+       CPU-minutes, 151 of them in ``margin``, and the march at ``tt`` ran 15 minutes.
      - The CPU table in the README, from a clean-clone run of ``.ci/run``, and the step comparisons in
        the design notes.
 

@@ -125,23 +125,24 @@ run's time from its first file to its last is its CPU time within a few percent.
 
 | Bench | Runs in CI | Allocation (CPU-min) | Measured, one run | Measured, all runs (CPU-min) |
 |---|---|---|---|---|
-| `march` | 5 corners | 60 (12 a corner) | 804 to 869 s | 69.6 |
-| `access` | 5 corners | 15 (3 a corner) | 316 to 357 s | 28.5 |
-| `margin` | 5 corners by 10 samples | 25 (30 s a sample) | 169 s a sample on average, 225 s at most | 140.6 |
-| `supply` | tt | 5 | 320 s | 5.3 |
-| `standby` | tt at 85 C, 1.98 V | 10 | 374 s | 6.2 |
-| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | 0.5 s at most | 1.3 |
-| `hold_active` | 5 corners by 2 points | 1 | 0.3 s at most | 0.1 |
+| `march` | 5 corners | 60 (12 a corner) | 856 to 916 s | 74.5 |
+| `access` | 5 corners | 15 (3 a corner) | 330 to 375 s | 29.3 |
+| `margin` | 5 corners by 10 samples | 25 (30 s a sample) | 181 s a sample on average, 221 s at most | 150.8 |
+| `supply` | tt | 5 | 346 s | 5.8 |
+| `standby` | tt at 85 C, 1.98 V | 10 | 406 s | 6.8 |
+| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | 0.9 s at most | 1.6 |
+| `hold_active` | 5 corners by 2 points | 1 | 0.4 s at most | 0.1 |
 | `sequencer`, `flow`, build, pytest, faults | one each | 12 | flow 61 s of routing on 2 cores | about 4 |
 | drawn column, model | | 20 | not built | |
 
-CI_TOTAL
+The whole `.ci/run` on that clean clone took 268.7 CPU-minutes (15,863 s user and 260 s system,
+from `/usr/bin/time`) and 46.7 minutes on eight cores, with six runs at once.
 
 The whole of CI is therefore not yet within its 150 CPU-minutes, and on a machine of 2 cores it would
-take about two hours. `margin` costs five times its allocation. Each sample simulates the 1,086
+take over two hours. `margin` costs five times its allocation. Each sample simulates the 1,086
 transistors of the routed sequencer that drive the read path, and holds a step under 10 ps from SAE
 until the latch closes in each of its four reads, which takes about two thirds of its time points.
-`march` misses its allocation by a sixth, and its run at tt took 14.1 minutes, over the 12 minutes
+`march` misses its allocation by a sixth, and its run at tt took 15.3 minutes, over the 12 minutes
 that one ngspice run may take there. `access` takes about twice its allocation. What
 was tried, and what each option cost and changed, is in the design notes (simulation cost and time
 step, and the margin bench's run time).

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from fri5t import program, prune, reads, trim  # noqa: E402
 from fri5t.reads import FAR, label  # noqa: E402
+from fri5t.benches import tick_zero  # noqa: E402
 from fri5t.waveform import MeasureError, crossing, logic_at, parse_figures, read_wrdata, settled, value_at  # noqa: E402
 
 CALIBRATION_VDD, CALIBRATION_TEMP = 1.8, 25
@@ -271,8 +272,7 @@ def bit_line_levels(folder, name, read_list, vdd):
     time, data = read_wrdata(folder / f"{name}.dat", SAVED)
     levels = {1: [], 0: []}
     for index, (word, bit, before) in enumerate(read_list):
-        start = crossing(time, data["v(clk)"], vdd / 2, "rise", program.cycle_start(index) - 0.2e-9,
-                         program.cycle_start(index) + 1.2e-9)
+        start = tick_zero(time, data["v(clk)"], vdd, index)
         enabled = crossing(time, data["v(sae)"], vdd / 2, "rise", start, start + program.CYCLE)
         levels[bit].append(value_at(time, data["v(bl15)"], enabled))
     return min(levels[1]), max(levels[0])
@@ -287,8 +287,7 @@ def judge_reads(folder, name, read_list, vdd):
     steps = []
     for index, (word, bit, before) in enumerate(read_list):
         name_of = label(bit, before)
-        start = crossing(time, clock, vdd / 2, "rise", program.cycle_start(index) - 0.2e-9,
-                         program.cycle_start(index) + 1.2e-9)
+        start = tick_zero(time, clock, vdd, index)
         end = start + program.CYCLE
         if time[-1] < end:
             raise MeasureError(f"the run ends before read {index} does")

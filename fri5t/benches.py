@@ -72,7 +72,8 @@ def access(folder, vdd):
         label = f"{('zero', 'one')[bit]}_after_{('zero', 'one')[before]}"
         start = tick_zero(time, clock, vdd, index)
         end = start + program.CYCLE
-        times.append(settled(time, output, vdd / 2, bit, start, end) - start)
+        valid = settled(time, output, vdd / 2, bit, start, end)
+        times.append(valid - start)
         figures[f"read_{label}_ns"] = times[-1] * 1e9
         window = (time > start) & (time < end)
         # the step that the stimulus holds fine while the latch resolves
@@ -90,8 +91,8 @@ def access(folder, vdd):
         figures[f"wl_far_{label}_ns"] = (opened - start) * 1e9
         figures[f"sae_far_{label}_ns"] = (enabled - start) * 1e9
         figures[f"bl_at_sae_{label}_v"] = value_at(time, data["v(xmacro.bl15)"], enabled)
-        resolved = crossing(time, output, vdd / 2, ("fall", "rise")[bit], enabled, end)
-        figures[f"sae_to_q_{label}_ns"] = (resolved - enabled) * 1e9
+        # counted to the settled time, as the margin bench counts it
+        figures[f"sae_to_q_{label}_ns"] = (max(valid, enabled) - enabled) * 1e9
         if bit:
             # the highest the bit line reaches before DIS grounds it again
             figures["bl_ceiling_v"] = float(np.max(data["v(xmacro.bl15)"][(time > start) & (time < start + 2 * program.TICK)]))

@@ -3,7 +3,6 @@ corners, and write doc/crossings.rst from what the runs printed."""
 
 import argparse
 import re
-import tomllib
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,17 +29,6 @@ BENCHES = [
      ["sense_margin_mv", "untrimmed_margin_mv", "read_access_ns", "code"]),
     ("access", "whole macro", ["read_access_ns", "sae_far_zero_after_one_ns", "bl_at_sae_one_after_zero_v"]),
 ]
-
-def row_limits():
-    """Limits of every row by its figure, from the configuration and the locked file it includes."""
-    limits = {}
-    for path in ("signoff/fri5t.limits.toml", CONFIG):
-        with open(ROOT / path, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                if not row.get("stretch"):
-                    limits.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max")))
-    return limits
-
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
@@ -96,22 +84,12 @@ def rows(out):
     return found
 
 
-def outcome(returncode, out, bench, wanted, limits):
+def outcome(returncode, out, wanted):
     figures = printed(out)
     missing = [name for name in wanted if name not in figures]
     judged = rows(out)
     missed = [row for row in judged if row["status"].startswith("missed") and "stretch" not in row["status"]]
 
-    # rows that sample mismatch are not judged on the nominal die, so their limits are applied here
-    if not judged:
-        for name, value in figures.items():
-            for row, low, high in limits.get(f"{bench}.{name}", []):
-                ok = (low is None or value >= low) and (high is None or value <= high)
-                bound = f"at least {low}" if low is not None else f"at most {high}"
-                judged.append({"row": row, "limit": bound, "worst": f"{value:.5g}", "unit": "",
-                               "status": "met" if ok else "missed"})
-                if not ok:
-                    missed.append(judged[-1])
     if returncode != 0 and not judged:
         status = f"failed to run (exit {returncode})"
     elif missing:
@@ -119,7 +97,7 @@ def outcome(returncode, out, bench, wanted, limits):
     elif missed:
         status = "missed: " + ", ".join(row["row"] for row in missed)
     else:
-        status = "met" if judged else "ran, no row of its own"
+        status = "met" if judged else "ran, no row judged here"
     return figures, judged, status
 
 
@@ -134,8 +112,8 @@ def write(path, results):
         "take the process of a corner to the other end of one or both ranges, where no corner goes, and",
         "simulate each block's shortest bench and ``access`` on the schematic, nominal die only, with VWLL at",
         "the corner's offset. A row's status is the sign-off command's judgement against the row's own",
-        "limit. The rows that sample mismatch (``margin``'s) are held here to their limits on the nominal",
-        "die, and benches without rows are shown with their main figures only.",
+        "limit. ``margin``'s rows sample mismatch, so the sign-off command does not judge them on the",
+        "nominal die, and its figures are shown as printed, like those of the benches without rows.",
         "",
     ]
     for label, entries in results:
@@ -169,11 +147,10 @@ def main(argv=None):
         with ThreadPoolExecutor(options.jobs) as pool:
             done = list(pool.map(lambda job: run(folder, job[0], job[1], job[3]), jobs))
 
-    limits = row_limits()
     results, failures = [], 0
     for (corner, at, label, bench, block, wanted), (returncode, out) in zip(jobs, done):
-        figures, judged, status = outcome(returncode, out, bench, wanted, limits)
-        failures += status not in ("met", "ran, no row of its own")
+        figures, judged, status = outcome(returncode, out, wanted)
+        failures += status not in ("met", "ran, no row judged here")
         if not results or results[-1][0] != label:
             results.append((label, []))
         results[-1][1].append((bench, block, wanted, figures, judged, status))

@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps flow netlists check test signoff clean crossings
+.PHONY: all deps flow netlists layout layout-plot check test signoff clean crossings
 
-all: deps seq seq-routed
+all: deps seq seq-routed layout
 
 # python packages of the benches and tests
 deps:
@@ -19,6 +19,22 @@ netlists:
 # the sequencer through the stock OpenROAD flow, reused while its inputs are unchanged
 flow:
 	$(PYTHON) -m fri5t.flow
+
+# the far column, drawn by Magic from the kit's device generators
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/fri5t_column.gds
+
+build/layout/fri5t_column.gds: layout/fri5t_column.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/fri5t_column.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+# the committed picture of the column, drawn by KLayout's Python module
+PYTHON_EXE ?= python3
+layout-plot: build/layout/fri5t_column.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/fri5t_column.png
 
 test:
 	$(PYTHON) -m pytest -q tests

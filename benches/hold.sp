@@ -26,21 +26,49 @@ set num_threads=1
 op
 
 * highest Q, and the state check
-let qmax = 0
-let wrong = 0
+* each node is named in full, so that the extracted column's names can stand in for the schematic's
+let qcells = vector(16)
+let xcells = vector(16)
+let qcells[0] = v(xcolumn.xcell0.q)
+let xcells[0] = v(xcolumn.xcell0.x)
+let qcells[1] = v(xcolumn.xcell1.q)
+let xcells[1] = v(xcolumn.xcell1.x)
+let qcells[2] = v(xcolumn.xcell2.q)
+let xcells[2] = v(xcolumn.xcell2.x)
+let qcells[3] = v(xcolumn.xcell3.q)
+let xcells[3] = v(xcolumn.xcell3.x)
+let qcells[4] = v(xcolumn.xcell4.q)
+let xcells[4] = v(xcolumn.xcell4.x)
+let qcells[5] = v(xcolumn.xcell5.q)
+let xcells[5] = v(xcolumn.xcell5.x)
+let qcells[6] = v(xcolumn.xcell6.q)
+let xcells[6] = v(xcolumn.xcell6.x)
+let qcells[7] = v(xcolumn.xcell7.q)
+let xcells[7] = v(xcolumn.xcell7.x)
+let qcells[8] = v(xcolumn.xcell8.q)
+let xcells[8] = v(xcolumn.xcell8.x)
+let qcells[9] = v(xcolumn.xcell9.q)
+let xcells[9] = v(xcolumn.xcell9.x)
+let qcells[10] = v(xcolumn.xcell10.q)
+let xcells[10] = v(xcolumn.xcell10.x)
+let qcells[11] = v(xcolumn.xcell11.q)
+let xcells[11] = v(xcolumn.xcell11.x)
+let qcells[12] = v(xcolumn.xcell12.q)
+let xcells[12] = v(xcolumn.xcell12.x)
+let qcells[13] = v(xcolumn.xcell13.q)
+let xcells[13] = v(xcolumn.xcell13.x)
+let qcells[14] = v(xcolumn.xcell14.q)
+let xcells[14] = v(xcolumn.xcell14.x)
+let qcells[15] = v(xcolumn.xcell15.q)
+let xcells[15] = v(xcolumn.xcell15.x)
 let supply = v(vdd)
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let qcell = v(xcolumn.xcell{$i}.q)
-  let xcell = v(xcolumn.xcell{$i}.x)
-  if qcell > qmax
-    let qmax = qcell
-  end
-  if qcell > supply/2
-    let wrong = 1
-  end
-  if xcell < 0.9*supply
-    let wrong = 1
-  end
+let qmax = vecmax(qcells)
+let wrong = 0
+if qmax > supply/2
+  let wrong = 1
+end
+if vecmin(xcells) < 0.9*supply
+  let wrong = 1
 end
 
 if wrong > 0

@@ -26,14 +26,15 @@ FINE_SPAN, FINE_SWEEP_STEP = SWEEP_STEP, 0.001
 FAILED_MV = -999.0
 FAILED_NS = 99.0
 
-# strobe gates of one nearer column, measured at tt and 1.8 V from charge over swing
-COLUMN_LOADS = {"read": 17.3e-15, "dis": 0.82e-15, "sae": 6.1e-15, "wen": 3.8e-15}
+# strobe loads of one nearer column, from charge over swing at tt and 1.8 V (strobe_load bench of
+# signoff/column.toml), on its schematic and on its extraction with the wire inside the column
+COLUMN_LOADS = {"schematic": {"read": 17.1e-15, "dis": 0.84e-15, "sae": 6.1e-15, "wen": 3.8e-15},
+                "extracted": {"read": 29.0e-15, "dis": 2.39e-15, "sae": 10.98e-15, "wen": 5.47e-15}}
 OTHER_COLUMNS = 15
 
 # row wire, as fri5t_macro places it
-STROBE_WIRE = {"read": 150e-15, "dis": 18e-15, "sae": 18e-15, "wen": 18e-15}
+STROBE_WIRE = {"read": 18e-15, "dis": 18e-15, "sae": 18e-15, "wen": 18e-15}
 WORD_LINE_WIRE = 15e-15
-BIT_LINE_WIRE = 9e-15
 
 # Q carries a register's D pin (1.68 fF in the typical Liberty) and 10 fF of wire
 Q_LOAD = 11.68e-15
@@ -90,12 +91,36 @@ DEVELOPING = (1.0e-9, 4.9e-9)
 CALIBRATION_STOP = program.CYCLE + 3.5e-9
 
 SAVED = ["v(clk)", "v(sae)", "v(bl15)", "v(q15)"]
-SENSE_NODE = f"v(xcolumn{FAR}.xsense.sense)"
 
-# devices whose mismatch draw must agree between the transient and the trip decks
-FINGERPRINT = {f"xcolumn{FAR}.xsense.xmin": "nfet", f"xcolumn{FAR}.xsense.xmpu0": "nfet",
-               f"xcolumn{FAR}.xsense.xmdetp": "pfet", f"xcolumn{FAR}.xcell0.xma": "nfet",
-               f"xcolumn{FAR}.xcell1.xmf": "pfet"}
+# devices whose mismatch draw must agree between the transient and the trip decks, by gate net
+FINGERPRINT = {"xsense.xmin": ("nfet", "BL"), "xsense.xmdetp": ("pfet", "xsense.sense"),
+               "xcell0.xma": ("nfet", "WL0"), "xcell15.xma": ("nfet", "WL15"), "xcell1.xmf": ("pfet", "xcell1.x")}
+
+# Paths inside the far column. The drawn column's extraction is flat, with each inner net of the
+# schematic named by its path joined with underscores and its devices numbered afresh, so
+# devices are found there by their type and gate net.
+COLUMN = {"flat": False, "bitcell": True, "devices": {}}
+
+
+def inside(path):
+    return f"xcolumn{FAR}." + (path.replace(".", "_") if COLUMN["flat"] else path)
+
+
+def read_column(text):
+    ports, body = prune.subckt_body(text, "fri5t_column")
+    instances = [line.split() for line in body if line.split()[:1] and line.split()[0][0] in "Xx"]
+    COLUMN["flat"] = not any(words[0].lower() == "xcell0" for words in instances)
+    COLUMN["bitcell"] = re.search(r"^\.subckt\s+fri5t_bitcell\s", text, re.MULTILINE | re.IGNORECASE) is not None
+    COLUMN["devices"] = {}
+    for path, (kind, gate) in FINGERPRINT.items():
+        if not COLUMN["flat"]:
+            COLUMN["devices"][path] = (inside(path), kind)
+            continue
+        found = [words[0].lower() for words in instances
+                 if len(words) > 5 and words[5].startswith(f"sky130_fd_pr__{kind}_01v8") and words[2].lower() == gate.replace(".", "_").lower()]
+        if not found:
+            raise MeasureError(f"no {kind} with its gate on {gate} in the extracted column")
+        COLUMN["devices"][path] = (f"xcolumn{FAR}.{found[0]}", kind)
 
 
 class SimulationError(RuntimeError):
@@ -231,7 +256,6 @@ def read_path(code, sequencer_lines):
     lines = [
         "* far column first, so that the trip deck draws the same mismatch for it",
         column_line().rstrip("\n"),
-        f"Cbl{FAR} bl{FAR} 0 {BIT_LINE_WIRE * 1e15:.0f}f",
         "",
         "* supplies, the sequencer and the bench cells apart from the macro",
         "Vdd vdd 0 {vdd}",
@@ -245,7 +269,7 @@ def read_path(code, sequencer_lines):
     lines += sequencer_lines
     lines += ["", "* strobe buffers", "Xctrl read_in dis_in sae_in wen_in read dis sae wen vdd 0 fri5t_ctrl"]
     for strobe in ("read", "dis", "sae", "wen"):
-        load = STROBE_WIRE[strobe] + OTHER_COLUMNS * COLUMN_LOADS[strobe]
+        load = STROBE_WIRE[strobe] + OTHER_COLUMNS * COLUMN_LOADS["extracted" if COLUMN["flat"] else "schematic"][strobe]
         lines.append(f"C{strobe} {strobe} 0 {load * 1e15:.1f}f")
     lines += [
         "",
@@ -254,6 +278,8 @@ def read_path(code, sequencer_lines):
     ]
     lines += [f"Cwl{word} wl{word} 0 {WORD_LINE_WIRE * 1e15:.0f}f" for word in range(program.WORDS)]
     lines += ["", "* the nearer columns' cells on the two word lines that open, their bit lines grounded"]
+    if not COLUMN["bitcell"]:
+        lines.append(f".include {ROOT / 'cells/fri5t_bitcell.spice'}")
     for word in (reads.ONE_WORD, reads.ZERO_WORD):
         for column in range(OTHER_COLUMNS):
             lines.append(f"Xrow{word}_{column} 0 wl{word} read vdd 0 fri5t_bitcell")
@@ -264,14 +290,15 @@ def presets():
     """Array contents as a checkerboard, and Q latched high as after a read of 1."""
     nodes = []
     for word in range(program.WORDS):
-        nodes.append((f"xcolumn{FAR}.xcell{word}", program.checkerboard(word)[FAR]))
+        nodes.append((inside(f"xcell{word}"), program.checkerboard(word)[FAR]))
     for word in (reads.ONE_WORD, reads.ZERO_WORD):
         nodes += [(f"xrow{word}_{column}", program.checkerboard(word)[column]) for column in range(OTHER_COLUMNS)]
     values = []
     for cell, bit in nodes:
         high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        values += [f"v({cell}.q)={high}", f"v({cell}.x)={low}"]
-    values += [f"v(q{FAR})={{vdd}}", f"v(xcolumn{FAR}.xsense.latch_n)=0", f"v(xcolumn{FAR}.xsense.latch)={{vdd}}"]
+        joint = "_" if COLUMN["flat"] and cell.startswith("xcolumn") else "."
+        values += [f"v({cell}{joint}q)={high}", f"v({cell}{joint}x)={low}"]
+    values += [f"v(q{FAR})={{vdd}}", f"v({inside('xsense.latch_n')})=0", f"v({inside('xsense.latch')})={{vdd}}"]
     return "".join(".ic " + " ".join(values[index:index + 4]) + "\n" for index in range(0, len(values), 4))
 
 
@@ -296,7 +323,7 @@ def judged_stop(ops):
 
 def fingerprint_lines():
     lines = []
-    for path, kind in FINGERPRINT.items():
+    for path, kind in COLUMN["devices"].values():
         lines.append(f"print @m.{path}.msky130_fd_pr__{kind}_01v8[delvto]")
     return "\n".join(lines) + "\n"
 
@@ -305,7 +332,7 @@ def parse_fingerprint(log):
     found = {}
     for match in re.finditer(r"^@m\.(\S+?)\.msky130\S+\[delvto\]\s*=\s*(\S+)", log, re.MULTILINE):
         found[match.group(1).lower()] = float(match.group(2))
-    missing = [path for path in FINGERPRINT if path not in found]
+    missing = [path for path, kind in COLUMN["devices"].values() if path not in found]
     if missing:
         raise MeasureError("no mismatch draw printed for " + ", ".join(missing))
     return found
@@ -422,10 +449,10 @@ def trip_deck(title, header, netlist, vdd):
         pin0, pin1 = trim.code_pins(code)
         lines += [f"alter vtrim0 dc = {pin0 * vdd}", f"alter vtrim1 dc = {pin1 * vdd}",
                   f"dc vbl {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
-                  f"meas dc coarse{code} when {SENSE_NODE}={vdd / 2} fall=1",
+                  f"meas dc coarse{code} when v({inside('xsense.sense')})={vdd / 2} fall=1",
                   f"let low = coarse{code} - {FINE_SPAN}", f"let high = coarse{code} + {FINE_SPAN}",
                   f"dc vbl $&low $&high {FINE_SWEEP_STEP}",
-                  f"meas dc trip{code}_v when {SENSE_NODE}={vdd / 2} fall=1"]
+                  f"meas dc trip{code}_v when v({inside('xsense.sense')})={vdd / 2} fall=1"]
     return "\n".join(lines) + "\n" + fingerprint_lines() + ".endc\n.end\n"
 
 
@@ -546,6 +573,7 @@ def main(argv=None):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
+    read_column(netlist.read_text())
     status = 0
     figures = {}
     try:

@@ -3,6 +3,9 @@ fri5t standby: all ones and all zeros with the clock stopped
 .include stimulus/standby.sp
 
 * lone cells written to 1 and 0, whose supply current gives the array's share
+* The drawn column's extraction is flat, so the cell's schematic is included here. With the column's
+* schematic, ngspice keeps the first of the two equal definitions.
+.include ../cells/fri5t_bitcell.spice
 Vone vone 0 {vdd}
 Vzero vzero 0 {vdd}
 Vbl_one bl_one 0 PWL(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)

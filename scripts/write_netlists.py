@@ -23,7 +23,7 @@ def macro():
         "",
         "* strobe buffers",
         "Xctrl READ_IN DIS_IN SAE_IN WEN_IN READ DIS SAE WEN VDD VSS fri5t_ctrl",
-        "Cread READ VSS 150f $ 1.5 mm of row wire, the cutoff gates are in the cells",
+        "Cread READ VSS 18f $ 120 um across the columns, the run up each column is in its extraction",
         "Cdis DIS VSS 18f $ 120 um across the columns",
         "Csae SAE VSS 18f $ 120 um across the columns",
         "Cwen WEN VSS 18f $ 120 um across the columns",
@@ -33,11 +33,10 @@ def macro():
         f"Xdecoder A0 A1 A2 A3 WLEN READ WEN DIS {WORD_LINES} VDD VWLL VSS fri5t_decoder",
     ]
     lines += [f"Cwl{n} WL{n} VSS 15f $ 120 um of row wire" for n in WORDS]
-    lines += ["", "* columns, 0 nearest the decoder"]
+    lines += ["", "* columns, 0 nearest the decoder, each bit line in its column's extraction"]
     for bit in BITS:
         lines.append(f"Xcolumn{bit} BL{bit} {WORD_LINES} READ DIS SAE WEN D{bit} TRIM0 TRIM1 Q{bit}"
                      " VDD VSS fri5t_column")
-        lines.append(f"Cbl{bit} BL{bit} VSS 9f $ 60 um of bit line")
     lines.append(".ends fri5t_macro")
     return lines
 

@@ -47,15 +47,20 @@ def test_access_reads_a_preset_array_after_a_latched_read():
 
 def test_access_presets_the_words_it_reads_and_the_far_column():
     text = program.preset(program.PRESETS["access"])
-    assert "v(xmacro.xcolumn15.xcell7.q)=0" in text and "v(xmacro.xcolumn2.xcell1.q)={vdd}" in text
-    assert "xcolumn3.xcell7." not in text
+    assert "v(xmacro.xcolumn15.xcell7_q)=0" in text and "v(xmacro.xcolumn2.xcell1_q)={vdd}" in text
+    assert "xcolumn3.xcell7_" not in text
+
+
+def test_presets_name_the_schematic_nets_on_request():
+    text = program.preset(program.PRESETS["access"], schematic=True)
+    assert "v(xmacro.xcolumn15.xcell7.q)=0" in text and "xcell7_q" not in text
 
 
 def test_latched_sets_q_and_both_latch_nodes():
     text = program.latched([1, 0])
-    assert text.split() == [".ic", "v(q0)={vdd}", "v(xmacro.xcolumn0.xsense.latch)={vdd}",
-                            "v(xmacro.xcolumn0.xsense.latch_n)=0", ".ic", "v(q1)=0",
-                            "v(xmacro.xcolumn1.xsense.latch)=0", "v(xmacro.xcolumn1.xsense.latch_n)={vdd}"]
+    assert text.split() == [".ic", "v(q0)={vdd}", "v(xmacro.xcolumn0.xsense_latch)={vdd}",
+                            "v(xmacro.xcolumn0.xsense_latch_n)=0", ".ic", "v(q1)=0",
+                            "v(xmacro.xcolumn1.xsense_latch)=0", "v(xmacro.xcolumn1.xsense_latch_n)={vdd}"]
 
 
 def test_access_stops_its_tail_after_the_last_read():

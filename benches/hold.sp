@@ -3,6 +3,9 @@ fri5t column stored-0 hold
 .include ../cells/fri5t_column.spice
 
 .option gmin=1e-15 $ the default 1e-12 S across every junction is larger than the leakage that holds Q
+* With KLU the operating point of the extracted column at 0 C passed over the nodesets and found every
+* cell storing 1. The sparse solver keeps the stored 0s, and the state check below still guards it.
+.option sparse
 
 * supplies and strobes
 vdd vdd 0 {vdd}

@@ -29,7 +29,7 @@ FAILED_NS = 99.0
 # strobe loads of one nearer column, from charge over swing at tt and 1.8 V (strobe_load bench of
 # signoff/column.toml), on its schematic and on its extraction with the wire inside the column
 COLUMN_LOADS = {"schematic": {"read": 17.1e-15, "dis": 0.84e-15, "sae": 6.1e-15, "wen": 3.8e-15},
-                "extracted": {"read": 29.0e-15, "dis": 2.39e-15, "sae": 10.98e-15, "wen": 5.47e-15}}
+                "extracted": {"read": 29.0e-15, "dis": 2.39e-15, "sae": 9.57e-15, "wen": 5.47e-15}}
 OTHER_COLUMNS = 15
 
 # row wire, as fri5t_macro places it

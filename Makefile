@@ -40,10 +40,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # A whole-macro deck holds about 3.5 GB while it runs, so the runs at once are held to the memory
-# as well as to the cores.
+# as well as to the cores. With the extracted column an access run took 227 to 244 s of CPU with six
+# runs at once on eight cores and 196 s with two, so at most four run together.
 RUN_MB := 4000
+MAX_JOBS := 4
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemTotal/ {print int($$2 / 1024)}' /proc/meminfo); \
-	jobs=$$((memory / $(RUN_MB))); [ $$jobs -lt $$cores ] || jobs=$$cores; [ $$jobs -ge 1 ] || jobs=1; echo $$jobs)
+	jobs=$$((memory / $(RUN_MB))); [ $$jobs -lt $$cores ] || jobs=$$cores; [ $$jobs -lt $(MAX_JOBS) ] || jobs=$(MAX_JOBS); \
+	[ $$jobs -ge 1 ] || jobs=1; echo $$jobs)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -743,6 +743,121 @@ Run time
    corner 44 s, of which 17.5 s went to the logic run at 10 ps and 26.4 s to the read run. With the
    bench's drivers the logic run holds 844 transistors and the read run 596.
 
+Drawn far column
+----------------
+
+``layout/fri5t_column.tcl`` draws the column, and ``make layout`` runs it in Magic to write
+``build/layout/fri5t_column.gds`` in under a second. Every transistor is a cell of the kit's Magic
+device generator (``sky130::sky130_fd_pr__nfet_01v8`` and ``sky130::sky130_fd_pr__pfet_01v8``, one
+finger, drawn without gate contacts), and the script paints the gate contacts, wells, taps and wiring
+under the ordinary logic rules. The periphery sits under the bit line's lower end.
+
+.. image:: fri5t_column.png
+
+The picture above is drawn by ``make layout-plot`` (``scripts/plot_layout.py`` with KLayout's Python
+module) from the GDS of the committed script, turned on its side with the sense amplifier on the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Contents
+   * - bit cell
+     - 7.5 by 2.76
+     - MA and MN on the left, MF, MP and MC in the well on the right
+   * - strap row
+     - 7.5 by 1.14
+     - substrate tap under the nfets, well tap in the well, below cell 0, between cells 7 and 8 and
+       above cell 15
+   * - array
+     - 7.5 by 47.58
+     - 16 cells in mirrored pairs and three strap rows
+   * - write driver and discharge device
+     - 7.5 by 7.24
+     - ``fri5t_wdrv`` and MDIS, their drains on the bit line
+   * - sense amplifier
+     - 7.5 by 13.29
+     - ``fri5t_sense``, its input device at the top beside the bit line's end
+   * - column
+     - 7.5 by 68.11
+     - 510.8 um2
+
+Cell 2k is flipped about the bit-line contact that it shares with cell 2k+1, and the pairs meet at
+the VSS row of MN's sources and the VDD row of MF's sources, which they share too. MA's drain is
+3 by 0.29 um, half of it in each cell, so its area is the schematic's 0.435 um2 a cell. The cell's
+pitch is 20.7 um2, against 1.896 um2 for the kit's six-transistor cell
+(``sky130_fd_bd_sram__sram_sp_cell``, 1.20 by 1.58 um in its LEF), which is drawn under the foundry's
+SRAM rules. The five-transistor cell takes 10.9 times that area under logic rules, because of its
+device sizes (MA 3/0.2, MF 2.5/1) and the gap between its nfets and its well, since the generator's
+pfet well reaches 0.31 um past the diffusion.
+
+The wiring keeps one direction a layer. Local wiring is locali. Metal1 runs the length of the column:
+the VSS strap on the left edge, the bit line (0.17 um wide, from the top cell to the sense
+amplifier's input gate), READ over the cells' cutoff gates and the VDD strap on the right edge.
+Metal2 runs across: one word line a cell, straight over the cell pitch, the strobes DIS, WEN, SAE,
+TRIM0 and TRIM1 in the periphery, READ in the lowest strap row, and the short jumpers that take MN's
+sources over the bit line to the VSS strap. D comes up from the bottom edge on metal3 over the sense
+amplifier. Every port is labelled in the top cell: the word lines, strobes and READ on metal2 at the
+left edge, where the decoder and the strobe buffers reach them, the bit line at the top end of its
+metal1, and D, Q, VDD and VSS at the bottom edge.
+
+The trim legs are six unit nfets of 0.42/0.6 in one row, the four of the schematic with a dummy at
+each end. A dummy has its gate, drain and source on VSS. The LVS drops a device only when all of its
+terminals are on one net, so a dummy with its gate on VSS and its drain and source on LIMIT was
+counted as an extra device and failed the match. The dummies stay in the extracted netlist that the
+benches simulate.
+
+Bit-line load
+   ``bl_cap`` (``signoff sim signoff/column.toml bl_cap --corner tt``, and with ``--schematic``)
+   charges the bit line of the column alone with 10 uA from 0.2 to 0.8 V in a read before the word
+   line opens. The extracted column gives 45.4 fF. The schematic column gives 32.6 fF, and with the
+   9 fF of wire that the macro used to add, the estimate was 41.6 fF. The extraction puts 13.0 fF of
+   wire on the bit line, of which 5.3 fF goes to the cells' Q nodes (about 0.33 fF a cell, mostly
+   between MA's drain and source rows of locali), 4.1 fF to VSS and the substrate and 2.0 fF to the
+   word lines. The junctions are the schematic's, since the drawn diffusions have the areas it
+   assumed.
+
+Strobe loads
+   ``strobe_load`` (same configuration, tt, 1.8 V) takes the charge that one column draws when each
+   strobe rises alone. The READ wire of the macro was 150 fF for 1.5 mm of wire, which counted the run
+   up every column. That run is now in each column's extraction, so the macro keeps 18 fF for the
+   120 um across the columns, as DIS, SAE and WEN do. The word-line and strobe wires across the
+   columns stay as estimates, although the drawn column's own metal2 pieces of them are in its
+   extraction too, which counts that part twice. ``margin`` stands the 15 nearer columns in by these
+   loads.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Strobe
+        - Schematic (fF)
+        - Extracted (fF)
+      * - READ
+        - 17.1
+        - 29.0
+      * - DIS
+        - 0.84
+        - 2.39
+      * - SAE
+        - 6.1
+        - 9.57
+      * - WEN
+        - 3.8
+        - 5.47
+
+Net names in the benches
+   The extraction is flat, and each inner net of the schematic is named by its path joined with
+   underscores (``xcell0.q`` becomes ``xcell0_q``). ``signoff`` renames probes of a listed cell that a
+   deck places itself, as the hold decks do, but not those reached through ``fri5t_macro``. So the
+   stimulus that ``python3 -m fri5t.program`` writes presets the extracted nets, and
+   ``python3 -m fri5t.program --schematic benches/stimulus`` writes the schematic's names for a run with
+   ``signoff sim --schematic`` (``make netlists`` writes the committed form again). A preset of a net
+   that does not exist stops ngspice with an error, so a mismatch cannot pass silently. ``margin``
+   reads the column from ``$SIGNOFF_NETLIST`` and finds the devices of its mismatch check by their
+   type and gate net, since the extraction numbers devices afresh. ``standby`` and ``margin`` include
+   the schematic bit cell for their lone cells and the nearer columns' cells on the open word lines.
+
 Failures and fixes
 ------------------
 
@@ -900,3 +1015,28 @@ Margin run stalled by its step forcing
    between near-zero node voltages. The envelope is now the window source alone, whose windows end at
    4.9 ns after each edge, after the latch has closed at every corner (SAE falls 4.19 to 4.51 ns after
    the edge), and the failing deck then ran.
+
+Read access over 4 ns on the extracted column
+   With the first cut of the sense amplifier's layout, the read of a 1 after a 0 at ``ss_cold`` took
+   4.017 ns (``access``), against 3.665 ns on the schematic. SAE reached the far column 80 ps later
+   (2.91 ns) under the heavier enables, and SAE to Q took 1.106 ns against 0.834 ns. Removing the
+   extracted capacitors of one group of nets at a time from that run's netlist made SAE to Q 143 ps
+   shorter for DETECT (1.85 fF of wire), 98 ps for SENSE (1.55 fF) and 55 ps for LATCH_N, LATCH and Q,
+   and brought SAE 78 ps earlier for the SAE nets, whose lane ran 8 um from the foot down to the delay
+   chain. The second cut places the detector beside the input device and the latch input, and the
+   delay chain nearer its users. DETECT fell to 0.74 fF, SENSE to 1.20 fF, LATCH_N to 1.77 fF and SAE
+   to 3.34 fF with its strobe line, and the read took 3.845 ns. The ten mismatch samples of ``margin``
+   at ``ss_cold`` gave 3.856 to 3.966 ns (``signoff sim signoff/fri5t.toml margin --corner ss_cold
+   --samples 10``), 34 ps inside the limit.
+
+Read current over the limit
+   With the first cut of the sense amplifier's layout, ``supply`` drew 406.2 uA at ``tt`` against
+   330 uA on the schematic and a limit of 400 uA, because each read charges the extracted wire of the
+   strobes, the sense nodes and the word line in every column. The second cut's shorter SAE nets
+   brought it to 393.2 uA.
+
+Stored 0s lost with KLU on the extracted column
+   The hold deck's operating point at 0 C put every cell of the extracted column at 1 with the KLU
+   solver, which every deck of ``signoff/fri5t.toml`` uses, although the nodesets ask for 0 and the
+   same deck held the 0s with the default solver. The deck's state check printed its failing figure.
+   The hold deck now selects the sparse solver itself.

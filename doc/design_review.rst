@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, and a second review of the plan added six cases
 (C1 to C6). Each finding below was worked with numbers from the kit's models and Liberty tables.
 The first cut was reviewed once built (F1 to F8), and the plan's changes after it were reviewed in
-turn (G1 to G4).
+turn (G1 to G4). The drawn column was reviewed against its schematic and the plan's estimates (L1 to
+L6).
 The table gives the failing case, its severity, the fix and the run that covers it. A finding
 whose covering run does not exist yet says so.
 
@@ -256,3 +257,61 @@ Findings of the review of the changes
        CPU-minutes for the drawn column and the model. Every bench is within its allocation, and the
        clean-clone CI took 114 CPU-minutes.
      - The CPU table in the README.
+
+Findings of the layout
+----------------------
+
+These were found while drawing the far column and running its extraction in the whole-macro decks.
+Every covering run is part of ``.ci/run`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sense amplifier's first layout put 1.85 fF of wire on DETECT, 1.55 fF on SENSE and an 8 um
+       SAE lane in the block, which made the read at ``ss_cold`` 4.017 ns.
+     - serious
+     - Second cut with the detector beside the input device and the latch input, and the delay chain
+       nearer its users.
+     - ``access`` and ``margin`` (10 samples) at every corner on the extracted column, rows
+       ``read_access`` and ``sample_access``.
+   * - L2
+     - The extracted wire raised the read current to 406 uA at ``tt``, over its 400 uA limit.
+     - serious
+     - The same second cut, with shorter SAE nets.
+     - ``supply`` at ``tt``, row ``read_current``.
+   * - L3
+     - The bit line carries 13.0 fF of wire against the 9 fF estimate, a third of it to the cells' Q
+       nodes.
+     - moderate
+     - The estimate is gone from the macro, and every whole-macro row runs on the extraction.
+     - ``bl_cap`` of ``signoff/column.toml`` (no row, recorded in the design notes), and every
+       whole-macro row.
+   * - L4
+     - READ's 150 fF estimate counted its run up each column, which the extraction now carries too.
+     - moderate
+     - The macro keeps 18 fF across the columns. ``margin`` stands the nearer columns in by the loads
+       of the extracted column.
+     - ``strobe_load`` of ``signoff/column.toml`` (no row, recorded in the design notes), and
+       ``access`` and ``supply``.
+   * - L5
+     - Presets and probes reached through ``fri5t_macro`` keep the schematic's names, which the flat
+       extraction does not have, and a preset of a missing net would leave the array unset.
+     - serious
+     - The stimulus names the extracted nets, and ngspice stops on a preset of a net that does not
+       exist. ``margin`` finds its nets and devices in the netlist it is given.
+     - ``access``, ``supply``, ``standby`` and ``margin`` at every corner they run, and the pytest cases
+       of ``fri5t.program`` and of ``margin``'s column reader.
+   * - L6
+     - A bit-line contact left out of the cell, or any slip that leaves a net open or shorted, would
+       still simulate on the schematic.
+     - serious
+     - DRC (KLayout and Magic) and LVS of the drawn column, and the planted fault
+       ``tests/faults/bit_line_contact_missing.patch``.
+     - ``signoff run signoff/column.toml``: drc, lvs and the fault, which the LVS catches.

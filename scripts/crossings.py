@@ -110,10 +110,12 @@ def write(path, results):
         "",
         "The five corners hold each process at one end of the temperature and supply ranges. These runs",
         "take the process of a corner to the other end of one or both ranges, where no corner goes, and",
-        "simulate each block's shortest bench and ``access`` on the schematic, nominal die only, with VWLL at",
-        "the corner's offset. A row's status is the sign-off command's judgement against the row's own",
-        "limit. ``margin``'s rows sample mismatch, so the sign-off command does not judge them on the",
-        "nominal die, and its figures are shown as printed, like those of the benches without rows.",
+        "simulate each block's shortest bench and ``access``, nominal die only, with VWLL at the corner's",
+        "offset. The far column is its extracted layout and the other blocks are schematics, with the",
+        "sequencer as each bench carries it. A row's status is the sign-off command's judgement against",
+        "the row's own limit. ``margin``'s rows sample mismatch, so the sign-off command does not judge",
+        "them on the nominal die, and its figures are shown as printed, like those of the benches without",
+        "rows.",
         "",
     ]
     for label, entries in results:

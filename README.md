@@ -112,10 +112,24 @@ the array, taken from a lone cell times 256, and 2.6 nA the sequencer) and 0.71 
 storing 0. The cold corners' access budget, with the 0 deadline and the slowest 1 of the mismatch
 samples, is in the design notes.
 
-Not yet built: the drawn far column with its DRC, LVS and extraction, the real-number model and its
-comparison with the transistors, the datasheet, the circuit fault that moves a model figure, the
-layout fault and one trim code chosen for all columns together. They are listed in `signoff/pending`.
+Not yet built: the real-number model and its comparison with the transistors, the datasheet, the
+circuit fault that moves a model figure and one trim code chosen for all columns together. They are
+listed in `signoff/pending`.
 The runs where the specification's ranges cross outside the corners are in `doc/crossings.rst`.
+
+### Drawn far column
+
+![The far column, sense amplifier on the left](doc/fri5t_column.png)
+
+The far column is drawn by `layout/fri5t_column.tcl` from the kit's Magic device generators under the
+ordinary logic rules, and `signoff/column.toml` holds it clean in KLayout's and Magic's DRC, matched
+by LVS against `cells/fri5t_column.spice`, and its stored-0 hold on the extracted netlist at every
+corner (SIGNOFF PASS). The column is 7.5 by 68.11 um (510.8 um2): the array of 16 cells and three
+strap rows is 47.58 um tall, the write driver with the discharge device 7.24 um and the sense
+amplifier 13.29 um. The bit cell's pitch is 7.5 by 2.76 um, 20.7 um2, which is 10.9 times the 1.896 um2
+of the kit's six-transistor cell drawn under the SRAM rules (`sky130_fd_bd_sram__sram_sp_cell`). The
+bit line charges as 45.4 fF on the extraction against 41.6 fF on the schematic with its 9 fF wire
+estimate (`bl_cap` at tt). The layout and its figures are in the design notes (drawn far column).
 
 ### Run time
 
@@ -154,7 +168,8 @@ review, with the run that covers each finding, is in `doc/design_review.rst`.
 ## Set-up and checks
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`,
-OpenROAD with the flow scripts under `$FLOW_HOME`, Icarus Verilog, Python 3 with numpy and pytest, and
+OpenROAD with the flow scripts under `$FLOW_HOME`, Icarus Verilog, Magic, Netgen, KLayout, Python 3
+with numpy and pytest, and
 `signoff`, the sign-off command installed on the design machines. `signoff` runs every bench at every
 corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. A
 last line of `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which is
@@ -164,6 +179,8 @@ printed with the run.
 |---|---|
 | `make` | installs numpy and pytest where they are missing, maps the sequencer with Yosys, takes it through the OpenROAD flow and writes both netlists as SPICE under `build/seq` (the Yosys one as `fri5t_seq_mapped`) |
 | `make check` | `make`, then pytest on the Python code, then `signoff run` on every configuration in `signoff/`, with as many runs at once as the cores and 4 GB of memory a run allow |
+| `make layout` | draws the far column in Magic from `layout/fri5t_column.tcl` into `build/layout/fri5t_column.gds` (part of `make`) |
+| `make layout-plot` | draws `doc/fri5t_column.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make netlists` | types out the generated netlists and the bench stimulus again (they are committed) |
 | `make pin-timing` | setup and hold of the request pins from the routed sequencer, for the pin table |
 | `make crossings` | each block's shortest bench and `access` where the specification's ranges cross outside the corners, written to `doc/crossings.rst` (outside CI) |
@@ -215,6 +232,7 @@ during continuous checkerboard reads at tt, 1.8 V (`supply`) and 0.17 uA in stan
 | `rtl/` | the sequencer in SystemVerilog |
 | `tb/` | the sequencer's self-checking testbench and reset test |
 | `flow/` | the OpenROAD flow configuration of the sequencer |
+| `layout/` | the Magic script that draws the far column |
 | `benches/` | ngspice decks, the generated harness and stimulus, and the margin script |
 | `fri5t/` | Python measurement, trim and netlist code |
 | `scripts/` | the Yosys script, its make rules and the writer of the generated netlists |

@@ -698,8 +698,9 @@ repeated 1 0.6 mV lower, in 87.8 CPU-seconds against 142.5 s.
 Access budget
 ~~~~~~~~~~~~~
 
-From the ``margin`` runs of the clean-clone ``.ci/run`` whose figures the README gives, on the
-schematic netlists, times in ns from tick 0 at the sequencer's clock pin. The 0 deadline is where Q
+From the ``margin`` runs of the clean-clone ``.ci/run`` of commit 0ebc1f7, before the column was
+drawn, on the schematic netlists, times in ns from tick 0 at the sequencer's clock pin. It has not been
+worked again on the extracted column, whose read path the README gives. The 0 deadline is where Q
 of a 0 after a 1 passes mid-supply, which is when the latch takes a 0 if no 1 has arrived, plus the
 pin driver. The slowest 1 is the largest SAE-to-Q time of a 1 after a 0 over the samples.
 
@@ -857,6 +858,18 @@ Net names in the benches
    reads the column from ``$SIGNOFF_NETLIST`` and finds the devices of its mismatch check by their
    type and gate net, since the extraction numbers devices afresh. ``standby`` and ``margin`` include
    the schematic bit cell for their lone cells and the nearer columns' cells on the open word lines.
+
+Run time
+   Each extracted column holds 686 capacitors, 11,000 in a whole-macro deck. Through ``signoff sim``
+   with two runs at once, an access run at tt took 153 CPU-s on the schematic column and 191 s on the
+   extraction, and at ``ss_cold`` 205 s. The clean-clone ``.ci/run`` took 162.8 CPU-minutes with six
+   runs at once and 152.4 with four, against a budget of 150, so the README records it as over. Two
+   reduced netlists made from Magic's were tried in the access deck and are not used. With every
+   coupling capacitor lumped to ground (95 capacitors a column) the run took 157 s at tt and 162 s at
+   ``ss_cold``, but the read at ``ss_cold`` came out 35 ps slower and the bit line of a 1 at SAE 8 mV
+   lower than on the full extraction, outside the 20 ps and 5 mV that a cheaper simulation may move
+   them. With the capacitors under 0.05 fF dropped (331 left, 96% of the capacitance) the run took
+   180 s at tt and the read came out 12 ps faster.
 
 Failures and fixes
 ------------------
@@ -1025,9 +1038,8 @@ Read access over 4 ns on the extracted column
    and brought SAE 78 ps earlier for the SAE nets, whose lane ran 8 um from the foot down to the delay
    chain. The second cut places the detector beside the input device and the latch input, and the
    delay chain nearer its users. DETECT fell to 0.74 fF, SENSE to 1.20 fF, LATCH_N to 1.77 fF and SAE
-   to 3.34 fF with its strobe line, and the read took 3.845 ns. The ten mismatch samples of ``margin``
-   at ``ss_cold`` gave 3.856 to 3.966 ns (``signoff sim signoff/fri5t.toml margin --corner ss_cold
-   --samples 10``), 34 ps inside the limit.
+   to 3.34 fF with its strobe line, and the read took 3.845 ns. In the clean-clone run the ten
+   mismatch samples of ``margin`` at ``ss_cold`` gave 3.838 to 3.950 ns, 50 ps inside the limit.
 
 Read current over the limit
    With the first cut of the sense amplifier's layout, ``supply`` drew 406.2 uA at ``tt`` against

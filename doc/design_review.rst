@@ -5,7 +5,7 @@ The plan was reviewed before design work began, and a second review of the plan 
 (C1 to C6). Each finding below was worked with numbers from the kit's models and Liberty tables.
 The first cut was reviewed once built (F1 to F8), and the plan's changes after it were reviewed in
 turn (G1 to G4). The drawn column was reviewed against its schematic and the plan's estimates (L1 to
-L6).
+L7).
 The table gives the failing case, its severity, the fix and the run that covers it. A finding
 whose covering run does not exist yet says so.
 
@@ -254,15 +254,18 @@ Findings of the review of the changes
      - The first cut's measured costs sum well over 150 CPU-minutes.
      - serious
      - Each bench has an allocation, recorded against its measured time, and the allocations keep 20
-       CPU-minutes for the drawn column and the model. Every bench is within its allocation, and the
-       clean-clone CI took 114 CPU-minutes.
+       CPU-minutes for the drawn column and the model. Before the column was drawn every bench was
+       within its allocation and the clean-clone CI took 114 CPU-minutes. With the extracted column
+       it takes 152.4, over the budget by 2.4 and with no room for the model, so this finding is open
+       again.
      - The CPU table in the README.
 
 Findings of the layout
 ----------------------
 
 These were found while drawing the far column and running its extraction in the whole-macro decks.
-Every covering run is part of ``.ci/run`` unless it says otherwise.
+Every covering run is part of ``.ci/run`` unless it says otherwise, and the figures of the design
+notes and the README come from the clean-clone ``.ci/run`` of commit a17b859.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +318,10 @@ Every covering run is part of ``.ci/run`` unless it says otherwise.
      - DRC (KLayout and Magic) and LVS of the drawn column, and the planted fault
        ``tests/faults/bit_line_contact_missing.patch``.
      - ``signoff run signoff/column.toml``: drc, lvs and the fault, which the LVS catches.
+   * - L7
+     - The extracted column made the whole-macro runs 25 to 40% slower, and the CI 152.4 CPU-minutes
+       against 150.
+     - serious
+     - Open. At most four runs at once (from six) saved 10 CPU-minutes. Lumping the coupling capacitors
+       to ground saved a fifth of a run but moved the read at ``ss_cold`` by 35 ps, so it is not used.
+     - The CPU table in the README, from the clean-clone run.

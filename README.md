@@ -32,31 +32,36 @@ headline figure is a 4 ns read access at every corner.
 ## Results
 
 The figures below come from `signoff run signoff/fri5t.toml` as `make check` runs it on a clean clone
-(SIGNOFF OPEN, every row met but the model's, which is not built). Transistor figures are simulated on
-the schematic netlists with estimated wire capacitance, since no block is drawn yet. `strobes` carries
-the routed sequencer with its extracted net capacitances, `access` the part of it that drives the read
-path, `margin` that part's logic in a run of its own, replayed into its port buffers and clock gate,
-and `march`, `supply` and `standby` the Yosys netlist. The flow figures come from
-OpenSTA on the routed sequencer, and the sequencer figures from Icarus on its RTL and mapped netlist.
-VWLL is 0.22 V, 20 mV low at `ss_cold` and `fs_cold` and 20 mV high at `ff_hot` and `sf_hot`.
+(SIGNOFF OPEN, every row met but the model's, which is not built). The far column is its extracted
+layout in every transistor run, all 16 columns of the macro included, while the decoder, the strobe
+buffers and the sequencer are schematics with estimated wire loads (the sign-off command's status
+therefore reads "on the schematic"). `strobes` carries the routed sequencer with its extracted net
+capacitances, `access` the part of it that drives the read path, `margin` that part's logic in a run of
+its own, replayed into its port buffers and clock gate, and `march`, `supply` and `standby` the Yosys
+netlist. The flow figures come from OpenSTA on the routed sequencer, and the sequencer figures from
+Icarus on its RTL and mapped netlist. VWLL is 0.22 V, 20 mV low at `ss_cold` and `fs_cold` and 20 mV
+high at `ff_hot` and `sf_hot`. The schematic column gives the figures of the sign-off before the
+column was drawn (commit 0ebc1f7), with the column's schematic, a 9 fF bit-line wire estimate and
+150 fF on READ.
 
-| Row | Limit | Worst | At | Source | Status |
+| Row | Limit | Worst, extracted column | At | Worst, schematic column | Status |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 3.67 ns | ss_cold | schematic | met |
-| read_access_stretch | at most 3 ns at tt | 3.20 ns | tt | schematic | missed (stretch) |
-| sample_access (project's own) | at most 4 ns | 3.78 ns | ss_cold, sample 5 | schematic, 10 samples | met |
-| sense_margin | at least 120 mV | 162 mV | ss_cold, sample 1 | schematic, 10 samples | met |
-| sense_margin_untrimmed | at least 120 mV | 141 mV | ss_cold, sample 5 | schematic, 10 samples | met (stretch) |
-| checkerboard_errors | at most 0 | 0 | every corner | schematic | met |
-| function_typical | at least 512 | 512 | tt | schematic | met |
-| function | at least 512 | 512 | every corner | schematic | met |
-| word_line_errors (project's own) | at most 0 | 0 | every corner | schematic | met |
-| hold_q0 | at most 0.2 V | 0.013 V | fs_cold process, 0 C, 1.98 V | schematic | met |
-| hold_q0_samples (project's own) | at most 0.2 V | 0.029 V | fs_cold, 0 C, 1.98 V, sample 15 | schematic, 30 samples | met |
-| hold_q0_3sigma (project's own) | at most 0.2 V | 0.029 V | fs_cold, 0 C, 1.98 V | schematic, 30 samples | met |
-| hold_q0_active (project's own) | at most 0.2 V | 0.116 V | fs_cold, 0 C, 1.98 V | schematic | met |
-| read_current | at most 400 uA | 330 uA | tt | schematic | met |
-| standby_current | at most 2 uA | 1.39 uA | tt, 85 C, 1.98 V, VWLL +20 mV | schematic | met |
+| read_access | at most 4 ns | 3.85 ns | ss_cold | 3.67 ns | met |
+| read_access_stretch | at most 3 ns at tt | 3.37 ns | tt | 3.20 ns | missed (stretch) |
+| sample_access (project's own) | at most 4 ns | 3.95 ns | ss_cold, sample 10 | 3.78 ns | met |
+| sense_margin | at least 120 mV | 158 mV | ss_cold, sample 10 | 162 mV | met |
+| sense_margin_untrimmed | at least 120 mV | 134 mV | ss_cold, sample 10 | 141 mV | met (stretch) |
+| checkerboard_errors | at most 0 | 0 | every corner | 0 | met |
+| function_typical | at least 512 | 512 | tt | 512 | met |
+| function | at least 512 | 512 | every corner | 512 | met |
+| word_line_errors (project's own) | at most 0 | 0 | every corner | 0 | met |
+| hold_q0 | at most 0.2 V | 0.013 V | fs_cold process, 0 C, 1.98 V | 0.013 V | met |
+| hold_q0_samples (project's own) | at most 0.2 V | 0.027 V | fs_cold, 0 C, 1.98 V, sample 15 | 0.029 V | met |
+| hold_q0_3sigma (project's own) | at most 0.2 V | 0.028 V | fs_cold, 0 C, 1.98 V | 0.029 V | met |
+| hold_q0_active (project's own) | at most 0.2 V | 0.116 V | fs_cold, 0 C, 1.98 V | 0.116 V | met |
+| column_hold_q0 (`signoff/column.toml`) | at most 0.2 V | 0.013 V | fs, 0 C, 1.98 V | | met |
+| read_current | at most 400 uA | 393 uA | tt | 330 uA | met |
+| standby_current | at most 2 uA | 1.59 uA | tt, 85 C, 1.98 V, VWLL +20 mV | 1.39 uA | met |
 | model_access | at most 15% | not measured | | | open, no model yet |
 | sequencer_bench | at most 0 | 0 | | RTL | met |
 | sequencer_reset | at most 0 | 0 | | RTL and mapped netlist | met |
@@ -68,10 +73,44 @@ VWLL is 0.22 V, 20 mV low at `ss_cold` and `fs_cold` and 20 mV high at `ff_hot` 
 | flow_setup_fast | at least 0 | 0.788 ns | flow fast corner | routed layout | met |
 | flow_hold_fast | at least 0 | 0.140 ns | flow fast corner | routed layout | met |
 
-Every figure at every corner, from the same run (schematic). Margins and sample access are the range
-over the 10 mismatch samples, hold is the range over 0 and 85 C and 1.62 and 1.98 V at each corner's
-process, and the project's hold rows are the range over 0 and 85 C at 1.98 V. The table was typed out
-by `scripts/results_table.py` from the run's `spec/values.csv`.
+The hold rows and `hold_q0_active` are DC figures, on which wire capacitance has no bearing, and
+`hold_q0_active` simulates the bit cell's schematic. Standby was 1.39 uA on the extracted column with
+the first cut of the sense amplifier's layout and is 1.59 uA with the second, 12 nA more a column in
+the periphery at 85 C. Its cause within the sense amplifier has not been traced.
+
+Every figure at every corner on the extracted column, from the same run. Margins and sample access
+are the range over the 10 mismatch samples, hold is the range over 0 and 85 C and 1.62 and 1.98 V at
+each corner's process, and the project's hold rows are the range over 0 and 85 C at 1.98 V. The
+table was typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
+
+| Row | Unit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| checkerboard_errors |  | 0 | 0 | 0 | 0 | 0 |
+| function_typical |  | 512 |  |  |  |  |
+| function |  | 512 | 512 | 512 | 512 | 512 |
+| read_current | uA | 393.2 |  |  |  |  |
+| standby_current | uA | 1.588 |  |  |  |  |
+| read_access | ns | 3.372 | 3.845 | 3.162 | 3.598 | 3.261 |
+| read_access_stretch | ns | 3.372 |  |  |  |  |
+| sense_margin | mV | 370.2 to 401 | 158.4 to 198.7 | 425.8 to 447.8 | 177.2 to 218.2 | 399.1 to 421.2 |
+| sense_margin_untrimmed | mV | 355.4 to 376 | 134.3 to 167.6 | 427.1 to 449.1 | 153.2 to 187 | 399.7 to 421.8 |
+| hold_q0 | V | 7.185e-05 to 0.001957 | 0.0001748 to 0.006486 | 2.986e-05 to 0.0006098 | 0.0002838 to 0.01313 | 1.824e-05 to 0.0003163 |
+| sequencer_bench |  | 0 |  |  |  |  |
+| sequencer_reset |  | 0 |  |  |  |  |
+| flow_violations |  | 0 |  |  |  |  |
+| flow_period | ns | 2.5 |  |  |  |  |
+| flow_derate | % | 5 |  |  |  |  |
+| flow_setup_slow | ns | 0.05 |  |  |  |  |
+| flow_hold_slow | ns | 0.2254 |  |  |  |  |
+| flow_setup_fast | ns | 0.7879 |  |  |  |  |
+| flow_hold_fast | ns | 0.1398 |  |  |  |  |
+| word_line_errors |  | 0 | 0 | 0 | 0 | 0 |
+| hold_q0_samples | V | 0.0001013 to 0.003581 | 0.0002498 to 0.01223 |  | 0.0004014 to 0.02682 |  |
+| hold_q0_3sigma | V | 9.471e-05 to 0.0038 | 0.0002332 to 0.01297 |  | 0.0003755 to 0.02843 |  |
+| hold_q0_active | V | 0.08471 to 0.09068 | 0.08517 to 0.09209 | 0.08499 to 0.09522 | 0.0913 to 0.1155 | 0.08008 to 0.08999 |
+| sample_access | ns | 3.359 to 3.404 | 3.838 to 3.95 | 3.152 to 3.179 | 3.594 to 3.722 | 3.249 to 3.281 |
+
+The same on the schematic column, from the sign-off of commit 0ebc1f7.
 
 | Row | Unit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
@@ -89,33 +128,35 @@ by `scripts/results_table.py` from the run's `spec/values.csv`.
 | read_current | uA | 330.1 | | | | |
 | standby_current | uA | 1.392 | | | | |
 
-The read path at each corner, from the `access` runs of the same sign-off (ns from tick 0 at the
-sequencer's clock pin, bit line in V). The read access is the worst of a 1 after a 1, a 0 after a 1,
-a 0 after a 0 and a 1 after a 0, each counted from the time after which Q stays on its side of
-mid-supply. Q never left its side on the repeated reads.
+The read path at each corner, from the `access` runs of the same sign-off on the extracted column,
+with the schematic column's figure in brackets (ns from tick 0 at the sequencer's clock pin, bit line
+in V). The read access is the worst of a 1 after a 1, a 0 after a 1, a 0 after a 0 and a 1 after a 0,
+each counted from the time after which Q stays on its side of mid-supply. Q never left its side on the
+repeated reads.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| word line at the far column | 1.13 | 1.69 | 0.87 | 1.35 | 1.00 |
-| SAE at the far column | 2.73 | 2.83 | 2.68 | 2.77 | 2.71 |
-| read of 1 after 0 | 2.96 | 3.67 | 2.83 | 3.46 | 2.87 |
-| read of 0 after 1 | 3.20 | 3.56 | 3.04 | 3.36 | 3.11 |
-| SAE to Q, 1 after 0 | 0.230 | 0.834 | 0.149 | 0.690 | 0.163 |
-| SAE to Q, 0 after 1 | 0.473 | 0.725 | 0.352 | 0.590 | 0.405 |
-| lowest Q of a repeated 1 | 1.799 | 1.615 | 1.978 | 1.607 | 1.978 |
-| bit line of a 1 at SAE | 1.013 | 0.781 | 1.236 | 0.791 | 1.235 |
-| bit-line ceiling of a 1 | 1.082 | 0.837 | 1.333 | 0.844 | 1.339 |
-| bit line of a 0 at SAE | 0.116 | 0.095 | 0.136 | 0.092 | 0.138 |
+| word line at the far column | 1.15 (1.13) | 1.73 (1.69) | 0.90 (0.87) | 1.39 (1.35) | 1.04 (1.00) |
+| SAE at the far column | 2.76 (2.73) | 2.88 (2.83) | 2.71 (2.68) | 2.81 (2.77) | 2.74 (2.71) |
+| read of 1 after 0 | 3.04 (2.96) | 3.85 (3.67) | 2.89 (2.83) | 3.60 (3.46) | 2.94 (2.87) |
+| read of 0 after 1 | 3.37 (3.20) | 3.83 (3.56) | 3.16 (3.04) | 3.57 (3.36) | 3.26 (3.11) |
+| SAE to Q, 1 after 0 | 0.275 (0.230) | 0.961 (0.834) | 0.177 (0.149) | 0.791 (0.690) | 0.195 (0.163) |
+| SAE to Q, 0 after 1 | 0.609 (0.473) | 0.945 (0.725) | 0.448 (0.352) | 0.765 (0.590) | 0.517 (0.405) |
+| lowest Q of a repeated 1 | 1.794 (1.799) | 1.614 (1.615) | 1.974 (1.978) | 1.615 (1.607) | 1.973 (1.978) |
+| bit line of a 1 at SAE | 1.011 (1.013) | 0.777 (0.781) | 1.234 (1.236) | 0.789 (0.791) | 1.234 (1.235) |
+| bit-line ceiling of a 1 | 1.062 (1.082) | 0.827 (0.837) | 1.308 (1.333) | 0.828 (0.844) | 1.312 (1.339) |
+| bit line of a 0 at SAE | 0.126 (0.116) | 0.104 (0.095) | 0.145 (0.136) | 0.101 (0.092) | 0.147 (0.138) |
 
-Standby at tt, 85 C, 1.98 V with VWLL 20 mV high is 1.39 uA with every cell storing 1 (0.72 uA of it
-the array, taken from a lone cell times 256, and 2.6 nA the sequencer) and 0.71 uA with every cell
+Standby at tt, 85 C, 1.98 V with VWLL 20 mV high is 1.59 uA with every cell storing 1 (0.72 uA of it
+the array, taken from a lone cell times 256, and 2.6 nA the sequencer) and 0.91 uA with every cell
 storing 0. The cold corners' access budget, with the 0 deadline and the slowest 1 of the mismatch
-samples, is in the design notes.
+samples, is in the design notes, from the schematic column.
 
 Not yet built: the real-number model and its comparison with the transistors, the datasheet, the
 circuit fault that moves a model figure and one trim code chosen for all columns together. They are
 listed in `signoff/pending`.
-The runs where the specification's ranges cross outside the corners are in `doc/crossings.rst`.
+The runs where the specification's ranges cross outside the corners, on the extracted column, are in
+`doc/crossings.rst`.
 
 ### Drawn far column
 
@@ -133,28 +174,31 @@ estimate (`bl_cap` at tt). The layout and its figures are in the design notes (d
 
 ### Run time
 
-Each bench's CPU time against its allocation. The allocations add up to 150 CPU-minutes and keep 20
+Each bench's CPU time against its allocation. The allocations add up to 150 CPU-minutes and kept 20
 of them for the drawn column's check and the real-number model. The measured times are those of the
-clean-clone run of `.ci/run` above, where every ngspice run used one thread and six ran at once on
-eight cores. A deck's time is taken from the first file of its run folder to the last, which is its
-CPU time within a few percent, and `margin` prints the CPU time of every sample.
+clean-clone run of `.ci/run` above (commit a17b859), where every ngspice run used one thread and four
+ran at once on eight cores. A deck's time is taken from the first file of its run folder to the last,
+which is its CPU time within a few percent, and `margin` prints the CPU time of every sample.
 
 | Bench | Runs in CI | Allocation (CPU-min) | Measured, one run | Measured, all runs (CPU-min) |
 |---|---|---|---|---|
-| `march` | 5 corners | 50 (10 a corner) | 533 to 576 s, 546 s at tt | 46.7 |
-| `access` | 5 corners | 15 (3 a corner) | 141 to 162 s | 12.5 |
-| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 50.6 s a sample on average, 54.9 s at most | 42.2 |
-| `supply` | tt | 4 | 220 s | 3.7 |
-| `standby` | tt at 85 C, 1.98 V | 6 | 311 s | 5.2 |
-| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | 0.4 s | 1.3 |
-| `hold_active` | 5 corners by 2 points | 1 | 0.3 s | 0.1 |
-| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | not timed apart | 2.1, the rest of the run |
-| drawn column, model | | 20 | not built | |
+| `march` | 5 corners | 50 (10 a corner) | 755 to 778 s, 755 s at tt | 63.6 |
+| `access` | 5 corners | 15 (3 a corner) | 191 to 214 s | 17.0 |
+| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 67.6 s a sample on average, 83.4 s at most | 56.4 |
+| `supply` | tt | 4 | 253 s | 4.2 |
+| `standby` | tt at 85 C, 1.98 V | 6 | 405 s | 6.8 |
+| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | 0.4 to 0.8 s | 1.8 |
+| `hold_active` | 5 corners by 2 points | 1 | 0.4 s | 0.1 |
+| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | `signoff/column.toml` 15 s | 2.5, the rest of the run |
+| drawn column (in the benches above), model | | 20 | model not built | |
 
-The whole `.ci/run` on that clean clone took 113.8 CPU-minutes (6,671.9 s user and 155.1 s system,
-from `/usr/bin/time`) and 20.2 minutes on eight cores, with six runs at once. On a machine of two
-cores the same work takes about an hour. The longest ngspice run is the march at `ss_cold`, 9.6
-minutes, and the march at `tt` took 9.1.
+The whole `.ci/run` on that clean clone took 152.4 CPU-minutes (8,966.1 s user and 175.3 s system,
+from `/usr/bin/time`) and 39.0 minutes on eight cores with four runs at once, which is 2.4 CPU-minutes
+over the 150 allowed and leaves nothing for the model. On a machine of two cores the same work takes
+about 80 minutes. The extracted column made every whole-macro run slower: an access run at tt took
+191 s against 153 s on the schematic column (two runs at once), and the march at tt took 755 s, over
+the 12 minutes that a run at tt may take. The cost and what was tried against it are in the design
+notes (drawn far column, run time). The run before it, with six runs at once, took 162.8 CPU-minutes.
 
 `margin` runs the sequencer's logic apart from the read path and replays it there, `access` reads a
 preset array through the part of the routed sequencer that a read uses, the march runs with a looser

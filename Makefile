@@ -21,7 +21,6 @@ flow:
 	$(PYTHON) -m fri5t.flow
 
 # the far column, drawn by Magic from the kit's device generators
-PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/fri5t_column.gds

@@ -103,7 +103,7 @@ COLUMN = {"flat": False, "bitcell": True, "devices": {}}
 
 
 def inside(path):
-    return f"xcolumn{FAR}." + (path.replace(".", "_") if COLUMN["flat"] else path)
+    return f"xcolumn{FAR}." + program.column_net(path, schematic=not COLUMN["flat"])
 
 
 def read_column(text):
@@ -290,14 +290,14 @@ def presets():
     """Array contents as a checkerboard, and Q latched high as after a read of 1."""
     nodes = []
     for word in range(program.WORDS):
-        nodes.append((inside(f"xcell{word}"), program.checkerboard(word)[FAR]))
+        nodes.append((inside(f"xcell{word}.q"), inside(f"xcell{word}.x"), program.checkerboard(word)[FAR]))
     for word in (reads.ONE_WORD, reads.ZERO_WORD):
-        nodes += [(f"xrow{word}_{column}", program.checkerboard(word)[column]) for column in range(OTHER_COLUMNS)]
+        nodes += [(f"xrow{word}_{column}.q", f"xrow{word}_{column}.x", program.checkerboard(word)[column])
+                  for column in range(OTHER_COLUMNS)]
     values = []
-    for cell, bit in nodes:
+    for q, x, bit in nodes:
         high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        joint = "_" if COLUMN["flat"] and cell.startswith("xcolumn") else "."
-        values += [f"v({cell}{joint}q)={high}", f"v({cell}{joint}x)={low}"]
+        values += [f"v({q})={high}", f"v({x})={low}"]
     values += [f"v(q{FAR})={{vdd}}", f"v({inside('xsense.latch_n')})=0", f"v({inside('xsense.latch')})={{vdd}}"]
     return "".join(".ic " + " ".join(values[index:index + 4]) + "\n" for index in range(0, len(values), 4))
 

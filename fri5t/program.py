@@ -96,10 +96,14 @@ TAILS = {"access": 1e-9}
 NO_DATA = {"access"}
 
 
+def column_net(path, schematic=False):
+    """A net inside the column by its schematic path. The drawn column's extraction is flat and names
+    each inner net of the schematic by its path joined with underscores."""
+    return path if schematic else path.replace(".", "_")
+
+
 def column_node(bit, path, name, schematic=False):
-    """A net inside one column of the macro. The drawn column's extraction is flat and names each
-    inner net of the schematic by its path joined with underscores."""
-    return f"xmacro.xcolumn{bit}.{path}{'.' if schematic else '_'}{name}"
+    return f"xmacro.xcolumn{bit}.{column_net(f'{path}.{name}', schematic)}"
 
 
 def cell_node(word, bit, name, schematic=False):

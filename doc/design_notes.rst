@@ -863,7 +863,8 @@ Run time
    Each extracted column holds 686 capacitors, 11,000 in a whole-macro deck. Through ``signoff sim``
    with two runs at once, an access run at tt took 153 CPU-s on the schematic column and 191 s on the
    extraction, and at ``ss_cold`` 205 s. The clean-clone ``.ci/run`` took 162.8 CPU-minutes with six
-   runs at once and 152.4 with four, against a budget of 150, so the README records it as over. Two
+   runs at once and 152.4 with four, and a later run of the same simulations 141.8, against a budget of
+   150, so the total is near the limit and moves about 7% with the machine. Two
    reduced netlists made from Magic's were tried in the access deck and are not used. With every
    coupling capacitor lumped to ground (95 capacitors a column) the run took 157 s at tt and 162 s at
    ``ss_cold``, but the read at ``ss_cold`` came out 35 ps slower and the bit line of a 1 at SAE 8 mV

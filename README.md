@@ -176,29 +176,32 @@ estimate (`bl_cap` at tt). The layout and its figures are in the design notes (d
 
 Each bench's CPU time against its allocation. The allocations add up to 150 CPU-minutes and kept 20
 of them for the drawn column's check and the real-number model. The measured times are those of the
-clean-clone run of `.ci/run` above (commit a17b859), where every ngspice run used one thread and four
-ran at once on eight cores. A deck's time is taken from the first file of its run folder to the last,
-which is its CPU time within a few percent, and `margin` prints the CPU time of every sample.
+clean-clone run of `.ci/run` of commit bf149bc, whose figures equal those above, where every ngspice
+run used one thread and four ran at once on eight cores. A deck's time is taken from the first file
+of its run folder to the last, which is its CPU time within a few percent, and `margin` prints the
+CPU time of every sample.
 
 | Bench | Runs in CI | Allocation (CPU-min) | Measured, one run | Measured, all runs (CPU-min) |
 |---|---|---|---|---|
-| `march` | 5 corners | 50 (10 a corner) | 755 to 778 s, 755 s at tt | 63.6 |
-| `access` | 5 corners | 15 (3 a corner) | 191 to 214 s | 17.0 |
-| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 67.6 s a sample on average, 83.4 s at most | 56.4 |
-| `supply` | tt | 4 | 253 s | 4.2 |
-| `standby` | tt at 85 C, 1.98 V | 6 | 405 s | 6.8 |
-| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | 0.4 to 0.8 s | 1.8 |
+| `march` | 5 corners | 50 (10 a corner) | 716 to 747 s | 60.6 |
+| `access` | 5 corners | 15 (3 a corner) | 182 to 203 s | 15.9 |
+| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 59.7 s a sample on average, 72.7 s at most | 49.7 |
+| `supply` | tt | 4 | 263 s | 4.4 |
+| `standby` | tt at 85 C, 1.98 V | 6 | 392 s | 6.5 |
+| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | under 1 s | 2.1 |
 | `hold_active` | 5 corners by 2 points | 1 | 0.4 s | 0.1 |
-| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | `signoff/column.toml` 15 s | 2.5, the rest of the run |
+| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | `signoff/column.toml` about 15 s | 2.5, the rest of the run |
 | drawn column (in the benches above), model | | 20 | model not built | |
 
-The whole `.ci/run` on that clean clone took 152.4 CPU-minutes (8,966.1 s user and 175.3 s system,
-from `/usr/bin/time`) and 39.0 minutes on eight cores with four runs at once, which is 2.4 CPU-minutes
-over the 150 allowed and leaves nothing for the model. On a machine of two cores the same work takes
-about 80 minutes. The extracted column made every whole-macro run slower: an access run at tt took
-191 s against 153 s on the schematic column (two runs at once), and the march at tt took 755 s, over
-the 12 minutes that a run at tt may take. The cost and what was tried against it are in the design
-notes (drawn far column, run time). The run before it, with six runs at once, took 162.8 CPU-minutes.
+The whole `.ci/run` on that clean clone took 141.8 CPU-minutes (8,341.3 s user and 167.5 s system,
+from `/usr/bin/time`) and 36.4 minutes on eight cores with four runs at once. That is within the 150
+allowed but leaves 8 of the 20 kept for the model, and the march, access and margin are over their
+allocations. The same simulations in the clean-clone run of commit a17b859 took 152.4 CPU-minutes,
+so the machine's speed moved the total by 7% between two runs of equal work. On a machine of two cores
+the work takes about 75 minutes. The extracted column made every whole-macro run slower: an access
+run at tt took 191 s against 153 s on the schematic column (two runs at once), and the march at tt took
+716 to 755 s, about the 12 minutes that a run at tt may take. The cost and what was tried against it
+are in the design notes (drawn far column, run time).
 
 `margin` runs the sequencer's logic apart from the read path and replays it there, `access` reads a
 preset array through the part of the routed sequencer that a read uses, the march runs with a looser

@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps flow netlists layout layout-plot check test signoff clean crossings
+.PHONY: all deps flow netlists layout layout-plot listed check test signoff clean crossings
 
-all: deps seq seq-routed layout
+all: deps seq seq-routed layout listed
 
 # python packages of the benches and tests
 deps:
@@ -34,6 +34,10 @@ build/layout/fri5t_column.gds: layout/fri5t_column.tcl
 PYTHON_EXE ?= python3
 layout-plot: build/layout/fri5t_column.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/fri5t_column.png
+
+# every kit cell in the netlists and benches is listed, so that it is simulated as extracted
+listed: seq seq-routed
+	$(PYTHON) scripts/listed_cells.py signoff/fri5t.toml build/seq/*.spice benches/*.sp cells/*.spice
 
 test:
 	$(PYTHON) -m pytest -q tests

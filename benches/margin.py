@@ -62,7 +62,7 @@ LOGIC_READS = reads.CALIBRATION[:1]
 REQUEST_PINS = ["en", "we", "a0", "a1", "a2", "a3", f"d{FAR}"]
 
 # The logic run leaves out the hold buffers on the request pins and drives the registers' side of
-# them, so its requests change half a tick after the edge, clear of the clock tree's latency.
+# them, so its requests change half a tick after the edge, clear of the clock buffer's latency.
 LOGIC_LAUNCH = program.TICK / 2
 PULSE_ON = program.FIRST_EDGE + LOGIC_LAUNCH
 PULSE_OFF = program.FIRST_EDGE + program.TICK + LOGIC_LAUNCH

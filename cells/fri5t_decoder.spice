@@ -114,13 +114,13 @@ XROW15 line_lo3 line_hi3 WL15 VDD VWLL VSS fri5t_decoder_row
 .ends
 
 .subckt fri5t_decoder_row LOW HIGH WL VDD VWLL VSS
-XGN1 select_n LOW stack VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.29 PD=4.58 PS=2.29 $ gated line next to the output, it arrives last
-XGN2 stack HIGH VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.29 AS=0.58 PD=2.29 PS=4.58 $ series pair pulls the driver gate in under 50 ps
+XGN1 select_n LOW stack VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 AD=1.16 AS=0.58 PD=8.58 PS=4.29 $ gated line next to the output, it arrives last
+XGN2 stack HIGH VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 AD=0.58 AS=1.16 PD=4.29 PS=8.58 $ series pair pulls the driver gate in under 50 ps
 XGP1 select_n LOW VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.29 AS=0.58 PD=2.29 PS=4.58 $ closing edge has half a tick to spare
 XGP2 select_n HIGH VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.29 AS=0.58 PD=2.29 PS=4.58
 
 * The pull-down returns to VWLL, not VSS, so that idle word lines raise the cells' hold-0 leakage.
 * Its body stays on VSS.
-XDP WL select_n VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ 16 access gates and wire, about 30 fF
+XDP WL select_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ 16 access gates and the extracted row, about 110 fF
 XDN WL select_n VWLL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ closes the row within 0.2 ns
 .ends

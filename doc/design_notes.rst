@@ -369,11 +369,10 @@ Access deck
 The access deck carries the whole macro in transistors and the part of the routed sequencer that a
 read uses. ``make`` cuts ``build/seq/fri5t_seq_routed.spice`` down to the fan-in of ``dis``, ``read``,
 ``wlen``, ``wen``, ``sae`` and ``addr0`` to ``addr3`` with ``python3 -m fri5t.prune`` and writes it as
-``fri5t_seq_access`` to ``build/seq/fri5t_seq_access.spice``. The cut keeps 78 of the 196 cells and
-1,010 of the 2,370 transistors. Every input pin that it leaves out on a net still driven becomes its
-typical Liberty capacitance, so the clock tree still carries the clock pins of the data registers. A
-read never uses the data pins, so they are tied low and have no drivers. The deck holds 3,308
-transistors against 4,764.
+``fri5t_seq_access`` to ``build/seq/fri5t_seq_access.spice``. The cut keeps 54 of the 131 cells and
+786 of the 1,852 transistors. Every input pin that it leaves out on a net still driven becomes its
+typical Liberty capacitance, so the clock buffer still carries the clock pins of the data registers. A
+read never uses the data pins, so they are tied low and have no drivers.
 
 The program holds the four judged reads and nothing else. Words 0 and 1 and the rest of the far column
 are preset as a checkerboard, every sense latch and Q starts as after a read of word 0, and the run
@@ -520,7 +519,7 @@ Word 0 of the far column holds 1 and word 1 holds 0. The array is preset as a ch
 latched high as after a read of 1, and four reads follow with the address launched as
 ``fri5t/program.py`` launches it: 1 after 1, 0 after 1, 0 after 0 and 1 after 0.
 
-The routed sequencer holds 2,370 transistors, and a read path that carried it spent most of its time
+The routed sequencer holds 1,852 transistors, and a read path that carried it spent most of its time
 evaluating the sequencer at the fine steps of the sense windows. The bench therefore simulates the
 sequencer's logic in a run of its own and replays it into the read run.
 
@@ -528,7 +527,7 @@ The logic run holds the cells in the fan-in of the inputs of the sequencer's por
 clock gate, for the outputs that a read uses (the strobes, ``addr0`` to ``addr3`` and ``data15``). The
 hold buffers on the request pins are left out, since their delay only moves the moment at which a request
 reaches the registers, so the bench drives the registers' side of each chain and its requests change half
-a tick after the clock edge, clear of the clock tree's latency. That leaves 786 transistors. The read run
+a tick after the clock edge, clear of the clock buffer's latency. That leaves 628 transistors. The read run
 holds the port buffers and the clock gate, with the bench's clock driver on the clock pin, and drives
 their inputs with the logic run's waveforms, rebuilt by straight lines within 10 mV.
 
@@ -538,8 +537,7 @@ address pin, which they load while reset holds the sequencer idle, rising at the
 falling at that of 6.25 ns. A join of two pieces that differ by more than 5 mV fails the sample. The
 logic run draws its mismatch from the sample's seed plus 1,000, so that its devices draw apart from the
 read run's. Every input pin of a cell left out that sat on a net still driven becomes a capacitor of its
-typical Liberty capacitance, among them the clock pins of the 15 unused data registers and the flow's
-dummy clock loads. The cuts are made from the library's netlist in every run by ``fri5t/prune.py``.
+typical Liberty capacitance, among them the clock pins of the 15 unused data registers. The cuts are made from the library's netlist in every run by ``fri5t/prune.py``.
 
 .. list-table::
    :header-rows: 1
@@ -982,8 +980,7 @@ SAE in the routed sequencer
    Yosys netlist. The hook after the tree moves the gate's clock pin onto the ``clk`` net, deletes the
    tree buffers and the port buffer left on that branch, and sizes the gate to ``dlclkp_4``, which gives
    0.49 ns at the slow corner (0.10 ns of it the input edge) and 0.16 ns at the fast. The decks now
-   simulate the routed netlist with its net capacitances from the flow's SPEF. Its strobe registers sit
-   behind three tree stages, so the word line opens 0.6 ns later at ss_cold than with the Yosys netlist.
+   simulate the routed netlist with its net capacitances from the flow's SPEF.
 
 Routed netlist conversion
    The clock tree's dummy load (a ``clkinv_1``) has no output net, and OpenROAD writes ports sorted by
@@ -991,7 +988,7 @@ Routed netlist conversion
    takes the port order from the Yosys netlist. An open input still fails.
 
 Registered request pins and their hold
-   A, D, ``we`` and ``en`` are captured in registers behind the clock tree, while a requester launches
+   A, D, ``we`` and ``en`` are captured in registers behind the clock buffer, while a requester launches
    its next request from its own registers just after the pin's edge. Timed from that edge through a
    virtual clock at 0.2 ns, the request pins needed 0.3 to 0.5 ns more delay at the slow corner. A
    delay cell long enough took 1.2 ns there and broke setup, so the flow chains plain buffers instead. An enable flip-flop was 0.23 ns
@@ -1018,7 +1015,7 @@ Reset test raced the unreset registers
    The reset test on the mapped netlist found the address and data outputs unknown at the first clock
    edge inside reset, 20 outputs in one sample. Those registers have no reset and take A and D at every
    idle edge, and the cell models' unit delay put their first value exactly at the sampling instant,
-   1 ns after the edge. In silicon they settle well before it, and WLEN and WEN, which are reset, keep
+   1 ns after the edge. In silicon they settle well before it, and READ and WEN, which are reset, keep
    every word line and write driver shut meanwhile. The test now samples 1.1 ns after each edge. Before
    the first edge the address and data outputs are unknown, which the datasheet must state.
 
@@ -1053,3 +1050,21 @@ Stored 0s lost with KLU on the extracted column
    solver, which every deck of ``signoff/fri5t.toml`` uses, although the nodesets ask for 0 and the
    same deck held the 0s with the default solver. The deck's state check printed its failing figure.
    The hold deck now selects the sparse solver itself.
+
+Read path slow with the kit cells as drawn
+   Every whole-macro run took the sequencer's kit cells from the kit's SPICE, which has no junction
+   areas and no wiring inside a cell. With each kit cell extracted from the kit's layout, as the column
+   is, ``access`` at ``ss_cold`` read a 1 after a 0 in 4.110 ns at code 1. The word line opened at
+   2.209 ns and the bit line of a 1 stood at 0.693 V at SAE, against 1.73 ns and 0.777 V before. The
+   strobe and address registers sat behind three ``clkbuf_8`` tree stages, and WLEN, which the
+   interlock waited for, left through an ``or2_4`` and its port buffer 0.35 ns after READ. Four changes
+   mend it. The flow's hook takes the tree out and one ``clkbuf_16`` drives every register, which
+   opened the word line at 1.946 ns. WLEN is now low only from the fall of tick 1 to the fall of
+   tick 2, from a falling-edge register, so the word line opens on READ and DIS alone (1.827 ns). The
+   SAE buffer of ``fri5t_ctrl`` drives its 16 enables with a 16 um pfet, which brought SAE at the far
+   column from 2.949 to 2.891 ns, and the 0 deadline counts from SAE. READ's buffer has two stages
+   instead of four and each word-line driver an 8 um pfet, which opened the word line at 1.755 ns.
+   A 1 after a 0 then read in 3.860 ns, with the bit line at 0.775 V at SAE. On ten mismatch samples
+   ``margin`` gave 3.796 to 3.907 ns and a margin of 163 to 197 mV at ``ss_cold``.
+   Every kit cell that a deck uses is now listed in ``signoff/fri5t.toml`` and simulated as extracted,
+   and ``make`` fails if one is missing.

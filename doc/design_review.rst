@@ -5,7 +5,7 @@ The plan was reviewed before design work began, and a second review of the plan 
 (C1 to C6). Each finding below was worked with numbers from the kit's models and Liberty tables.
 The first cut was reviewed once built (F1 to F8), and the plan's changes after it were reviewed in
 turn (G1 to G4). The drawn column was reviewed against its schematic and the plan's estimates (L1 to
-L7).
+L7), and the sequencer against its kit cells as drawn (K1).
 The table gives the failing case, its severity, the fix and the run that covers it. A finding
 whose covering run does not exist yet says so.
 
@@ -325,3 +325,22 @@ notes and the README come from the clean-clone ``.ci/run`` of commit a17b859.
      - Open. At most four runs at once (from six) saved 10 CPU-minutes. Lumping the coupling capacitors
        to ground saved a fifth of a run but moved the read at ``ss_cold`` by 35 ps, so it is not used.
      - The CPU table in the README, from the clean-clone run.
+
+Findings on the kit cells as drawn
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The kit cells' layout capacitance opened the word line 0.48 ns later, and ``ss_cold`` read in
+       4.11 ns.
+     - serious
+     - One clock buffer, WLEN out of the opening path, faster SAE, READ and word-line drivers.
+     - ``access``, ``margin`` and ``march`` at ``ss_cold``.

@@ -47,7 +47,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
-# Port budgets count from the built tree, so repair after the tree runs in the hook, once the
+# Port budgets count from the finished clock, so repair after the clock is built in the hook, once the
 # constraints have been read again against the propagated clock.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = flow/post_cts.tcl

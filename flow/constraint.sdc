@@ -21,7 +21,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # port budgets
-# Delays count from the mean clock arrival at the registers once the tree is built, so the
+# Delays count from the mean clock arrival at the registers once the clock is built, so the
 # port paths see the same latency that the registers do.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
@@ -33,7 +33,7 @@ set words [get_ports {addr[*] data[*]}]
 set_input_delay {*}$outside -max 0.5 $requests
 set_input_delay {*}$outside -min 0.1 $requests
 
-# The requester's registers take their clock at the clk pin, ahead of this tree, and may launch
+# The requester's registers take their clock at the clk pin, ahead of the clock buffer, and may launch
 # the next request 0.3 ns after the edge that starts a cycle. Hold is therefore also timed from
 # the pin's edge, through a virtual clock, at 0.2 ns to keep a margin under those 0.3 ns.
 create_clock -name requester -period $clk_period

@@ -43,18 +43,62 @@ if {[get_full_name $gate_output_net] ne "sae"} {
 replace_cell sense_clock_gate sky130_fd_sc_hd__dlclkp_4
 set_dont_touch [get_cells sense_clock_gate]
 
+# one-stage clock
+# READ, WLEN, DIS and the address leave registers, and behind the three tree stages the word line
+# opened 0.26 ns later at ss_cold. The tree is taken out, and one clkbuf_16 drives every register,
+# which leaves no skew between them.
+foreach clock_pin [all_registers -clock_pins] {
+  set clock_pin [get_full_name $clock_pin]
+  disconnect_pin [get_nets -of_objects [get_pins $clock_pin]] $clock_pin
+  connect_pin [get_nets clk] $clock_pin
+}
+
+proc tree_cells {net} {
+  set buffers {}
+  foreach load [get_pins -quiet -of_objects $net -filter "direction == input"] {
+    set cell [get_cells -of_objects $load]
+    if {[regexp {^sky130_fd_sc_hd__clk(buf|inv|invlp)_} [get_property $cell ref_name]]} {
+      lappend buffers $cell
+    } elseif {[get_full_name $net] ne "clk"} {
+      error "tree net [get_full_name $net] still reaches [get_full_name $load]"
+    }
+  }
+  return $buffers
+}
+
+proc remove_tree {buffer} {
+  set output_net [get_nets -quiet -of_objects [get_pins -of_objects $buffer -filter "direction == output"]]
+  if {[llength $output_net]} {
+    foreach load [tree_cells $output_net] {
+      remove_tree $load
+    }
+  }
+  delete_instance $buffer
+  if {[llength $output_net]} {
+    delete_net $output_net
+  }
+}
+
+foreach tree_cell [tree_cells [get_nets clk]] {
+  remove_tree $tree_cell
+}
+
 # insert_buffer stops with EST-0104 on nets edited by hand until they are estimated again
+estimate_parasitics -placement
+insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_16 -buffer_name register_clock_buffer \
+  -net_name register_clock -load_pins [all_registers -clock_pins] -load_pins_on_diff_nets
+set_dont_touch [get_cells register_clock_buffer*]
 estimate_parasitics -placement
 
 # falling-edge registers
-# They take the clock through one more buffer. The falling edge crosses the tree about 60 ps
-# sooner than the rising one, which the half-tick paths cannot spare at the slow corner.
+# They take the clock through one more buffer, whose 0.3 ns at the slow corner the half-tick paths
+# from the rising-edge registers need.
 set falling_clock_pins [all_registers -fall_clock clk -clock_pins]
 insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_2 -buffer_name falling_clock_buffer \
   -net_name falling_clock -load_pins $falling_clock_pins -load_pins_on_diff_nets
 estimate_parasitics -placement
 
-# repair against the built tree
+# repair against the finished clock
 read_sdc $::env(SEQUENCER_SDC)
 repair_timing_helper
 

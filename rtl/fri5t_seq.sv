@@ -64,17 +64,17 @@ module fri5t_seq (
       data <= d;
     end
 
-  // falling-edge stretch
+  // falling-edge registers
   // Each of these takes a rising-edge flop output with no gate in front, because one gate plus
   // the flop delay overruns the half period at the slow corner.
-  logic wlen_late, active_late;
+  logic wlen_close, active_late;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      wlen_late   <= 1'b0;
+      wlen_close  <= 1'b0;
       active_late <= 1'b0;
     end else begin
-      wlen_late   <= phase1;
+      wlen_close  <= phase2;
       active_late <= active_q;
     end
 
@@ -88,10 +88,12 @@ module fri5t_seq (
   );
 
   // outputs
-  // The late copies overlap the early ones across every edge, so the ORs cannot glitch.
+  // WLEN is low only from the fall of tick 1 to the fall of tick 2. It closes the word line, and
+  // the word line opens on READ or WEN and DIS alone, so no gate on the way to WLEN delays it.
+  // The late copy of active overlaps the early one across every edge, so the OR cannot glitch.
   assign read = read_q;
   assign wen  = write_q;
-  assign wlen = phase1 | wlen_late;
+  assign wlen = ~wlen_close;
   assign dis  = ~(active_q | active_late);
 
 endmodule

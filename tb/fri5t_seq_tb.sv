@@ -50,7 +50,7 @@ module fri5t_seq_tb;
       2: return writing ? 5'b00110 : 5'b01101;
       3: return writing ? 5'b00010 : 5'b01000;
       4: return 5'b00000;
-      default: return 5'b10000;
+      default: return 5'b10100;
     endcase
   endfunction
 

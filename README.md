@@ -33,10 +33,11 @@ headline figure is a 4 ns read access at every corner.
 
 The figures below come from `signoff run signoff/fri5t.toml` as `make check` runs it on a clean clone
 (SIGNOFF OPEN, every row met but the model's, which is not built). The far column is its extracted
-layout in every transistor run, all 16 columns of the macro included, while the decoder, the strobe
-buffers and the sequencer are schematics with estimated wire loads (the sign-off command's status
-therefore reads "on the schematic"). `strobes` carries the routed sequencer with its extracted net
-capacitances, `access` the part of it that drives the read path, `margin` that part's logic in a run of
+layout in every transistor run, all 16 columns of the macro included, while the decoder and the strobe
+buffers are schematics with estimated wire loads (the sign-off command's status therefore reads "on the
+schematic"). Every kit cell, in the sequencer and in the benches, is its extraction from the kit's
+layout with junction areas and the wiring inside the cell. `strobes` carries the routed sequencer with
+its extracted net capacitances, `access` the part of it that drives the read path, `margin` that part's logic in a run of
 its own, replayed into its port buffers and clock gate, and `march`, `supply` and `standby` the Yosys
 netlist. The flow figures come from OpenSTA on the routed sequencer, and the sequencer figures from
 Icarus on its RTL and mapped netlist. VWLL is 0.22 V, 20 mV low at `ss_cold` and `fs_cold` and 20 mV
@@ -156,7 +157,8 @@ Not yet built: the real-number model and its comparison with the transistors, th
 circuit fault that moves a model figure and one trim code chosen for all columns together. They are
 listed in `signoff/pending`.
 The runs where the specification's ranges cross outside the corners, on the extracted column, are in
-`doc/crossings.rst`.
+`doc/crossings.rst`. They were made before the sequencer took one clock buffer and the kit cells their
+layout capacitance, and have not been made again since.
 
 ### Drawn far column
 
@@ -258,16 +260,16 @@ may change before the edge.
 
 | Pin | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|
-| `en` | 0.846 | -0.087 | 0.229 | -0.006 |
-| `we` | 0.774 | -0.141 | 0.232 | -0.011 |
-| `A[3:0]` | 0.794 | -0.089 | 0.216 | 0.005 |
-| `D[15:0]` | 0.846 | -0.075 | 0.222 | 0.010 |
+| `en` | 0.698 | 0.008 | 0.167 | 0.033 |
+| `we` | 0.653 | -0.047 | 0.146 | 0.014 |
+| `A[3:0]` | 0.768 | -0.170 | 0.201 | -0.019 |
+| `D[15:0]` | 0.806 | -0.027 | 0.198 | 0.032 |
 
 The slow corner is `ss_100C_1v60` and the fast `ff_n40C_1v95`. Q is valid from the read access time
 on. Before it, Q may move, and on a read of the value that Q already holds it may dip briefly. `en`
 must be low for a whole cycle before the clock stops or `rst_n` is asserted.
 
-VWLL sinks the current that the word-line drivers pull from the idle word lines. It sank 11.9 uA
+VWLL sinks the current that the word-line drivers pull from the idle word lines. It sank 16.5 uA
 during continuous checkerboard reads at tt, 1.8 V (`supply`) and 0.17 uA in standby at tt, 85 C,
 1.98 V (`standby`), and sourced no current in either run.
 

@@ -1068,3 +1068,12 @@ Read path slow with the kit cells as drawn
    ``margin`` gave 3.796 to 3.907 ns and a margin of 163 to 197 mV at ``ss_cold``.
    Every kit cell that a deck uses is now listed in ``signoff/fri5t.toml`` and simulated as extracted,
    and ``make`` fails if one is missing.
+
+Next request taken at tick 1 in the Yosys netlist
+   With the kit cells as drawn, ``march`` at ``ss_cold`` read 160 bits wrong and found 44 word-line
+   errors. In the Yosys netlist that the march carries, ``busy`` drove the 20 load-enable muxes of the
+   address and data registers unbuffered and rose 1.45 ns after the edge, and the muxes still passed
+   the next request at tick 1, whose register then took it. With a 20 ps step cap the muxes settled
+   0.14 ns before that edge, and with the march's 200 ps cap they did not. The RTL
+   now feeds the muxes through a ``buf_8``. The flow removes it and buffers ``busy`` with two
+   ``buf_4`` of its own, as it did before.

@@ -57,9 +57,18 @@ module fri5t_seq (
   // takes the requester's values and they hold until the cycle ends. The enable is busy straight
   // from its flop, with no decode of en. Each flop has a mux in front rather than a clock gate,
   // whose delay would add to the address. They need no reset, because reset holds busy low and
-  // the first edge loads them.
+  // the first edge loads them. busy reaches the 20 muxes through a buffer, because unbuffered in
+  // the Yosys netlist it rose 1.45 ns after the edge at ss_cold and the registers took the next
+  // request at tick 1.
+  logic busy_load;
+
+  sky130_fd_sc_hd__buf_8 busy_buffer (
+    .A(busy),
+    .X(busy_load)
+  );
+
   always_ff @(posedge clk)
-    if (!busy) begin
+    if (!busy_load) begin
       addr <= a;
       data <= d;
     end

@@ -121,6 +121,6 @@ XGP2 select_n HIGH VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.29 AS=0.58 PD
 
 * The pull-down returns to VWLL, not VSS, so that idle word lines raise the cells' hold-0 leakage.
 * Its body stays on VSS.
-XDP WL select_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ 16 access gates and the extracted row, about 110 fF
+XDP WL select_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ 16 access gates and the row wire of the extracted columns
 XDN WL select_n VWLL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ closes the row within 0.2 ns
 .ends

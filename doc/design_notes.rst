@@ -190,10 +190,11 @@ Simulation cost and time step
 -----------------------------
 
 A whole-macro run spends its time evaluating devices at the points that the edges force, so its cost
-follows the number of transistors and of time points. The routed sequencer holds 2,370 transistors,
-half of the 4,764 of the first access deck, because the flow chains 71 ``clkbuf_2`` on the request
-pins for their hold against the clock pin and buffers every port with ``buf_4``. The Yosys netlist
-holds 1,077. The figures below were measured at ``tt`` with ``/usr/bin/time`` around one ngspice
+follows the number of transistors and of time points. When the figures below were measured, the
+routed sequencer held 2,370 transistors, half of the 4,764 of the first access deck, because the flow
+chained 71 ``clkbuf_2`` on the request pins for their hold against a three-stage clock tree and
+buffered every port with ``buf_4``, and the Yosys netlist held 1,077. With one clock buffer the
+routed sequencer holds 1,862. The figures below were measured at ``tt`` with ``/usr/bin/time`` around one ngspice
 run, on a machine that was running four to eight other simulations, so they are upper bounds.
 
 .. list-table::
@@ -369,8 +370,8 @@ Access deck
 The access deck carries the whole macro in transistors and the part of the routed sequencer that a
 read uses. ``make`` cuts ``build/seq/fri5t_seq_routed.spice`` down to the fan-in of ``dis``, ``read``,
 ``wlen``, ``wen``, ``sae`` and ``addr0`` to ``addr3`` with ``python3 -m fri5t.prune`` and writes it as
-``fri5t_seq_access`` to ``build/seq/fri5t_seq_access.spice``. The cut keeps 54 of the 131 cells and
-786 of the 1,852 transistors. Every input pin that it leaves out on a net still driven becomes its
+``fri5t_seq_access`` to ``build/seq/fri5t_seq_access.spice``. The cut keeps 54 of the 134 cells and
+774 of the 1,862 transistors. Every input pin that it leaves out on a net still driven becomes its
 typical Liberty capacitance, so the clock buffer still carries the clock pins of the data registers. A
 read never uses the data pins, so they are tied low and have no drivers.
 
@@ -519,7 +520,7 @@ Word 0 of the far column holds 1 and word 1 holds 0. The array is preset as a ch
 latched high as after a read of 1, and four reads follow with the address launched as
 ``fri5t/program.py`` launches it: 1 after 1, 0 after 1, 0 after 0 and 1 after 0.
 
-The routed sequencer holds 1,852 transistors, and a read path that carried it spent most of its time
+The routed sequencer holds 1,862 transistors, and a read path that carried it spent most of its time
 evaluating the sequencer at the fine steps of the sense windows. The bench therefore simulates the
 sequencer's logic in a run of its own and replays it into the read run.
 
@@ -527,7 +528,7 @@ The logic run holds the cells in the fan-in of the inputs of the sequencer's por
 clock gate, for the outputs that a read uses (the strobes, ``addr0`` to ``addr3`` and ``data15``). The
 hold buffers on the request pins are left out, since their delay only moves the moment at which a request
 reaches the registers, so the bench drives the registers' side of each chain and its requests change half
-a tick after the clock edge, clear of the clock buffer's latency. That leaves 628 transistors. The read run
+a tick after the clock edge, clear of the clock buffer's latency. That leaves 620 transistors. The read run
 holds the port buffers and the clock gate, with the bench's clock driver on the clock pin, and drives
 their inputs with the logic run's waveforms, rebuilt by straight lines within 10 mV.
 
@@ -740,7 +741,7 @@ Run time
    samples of the step comparison took 56 to 71 CPU-seconds each with the machine's eight cores busy.
    On average the trip sweeps took 6 s, the trim pair 16 s (its logic run 7 s) and the reads at the
    corner 44 s, of which 17.5 s went to the logic run at 10 ps and 26.4 s to the read run. With the
-   bench's drivers the logic run holds 844 transistors and the read run 596.
+   bench's drivers the logic run held 844 transistors and the read run 596 at that time.
 
 Drawn far column
 ----------------
@@ -1064,8 +1065,9 @@ Read path slow with the kit cells as drawn
    SAE buffer of ``fri5t_ctrl`` drives its 16 enables with a 16 um pfet, which brought SAE at the far
    column from 2.949 to 2.891 ns, and the 0 deadline counts from SAE. READ's buffer has two stages
    instead of four and each word-line driver an 8 um pfet, which opened the word line at 1.755 ns.
-   A 1 after a 0 then read in 3.860 ns, with the bit line at 0.775 V at SAE. On ten mismatch samples
-   ``margin`` gave 3.796 to 3.907 ns and a margin of 163 to 197 mV at ``ss_cold``.
+   In the clean-clone run of commit ed7d21c a 1 after a 0 read in 3.862 ns at ``ss_cold``, with the
+   word line at 1.772 ns and the bit line at 0.773 V at SAE, and the ten mismatch samples of
+   ``margin`` gave 3.789 to 3.904 ns and a margin of 163 to 197 mV.
    Every kit cell that a deck uses is now listed in ``signoff/fri5t.toml`` and simulated as extracted,
    and ``make`` fails if one is missing.
 

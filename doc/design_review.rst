@@ -319,8 +319,9 @@ notes and the README come from the clean-clone ``.ci/run`` of commit a17b859.
        ``tests/faults/bit_line_contact_missing.patch``.
      - ``signoff run signoff/column.toml``: drc, lvs and the fault, which the LVS catches.
    * - L7
-     - The extracted column made the whole-macro runs 25 to 40% slower. Two clean-clone CI runs of
-       equal work took 152.4 and 141.8 CPU-minutes against 150, leaving no sure room for the model.
+     - The extracted column made the whole-macro runs 25 to 40% slower, and the kit cells as drawn
+       another 20 to 55%. The clean-clone CI run of commit ed7d21c took 196.0 CPU-minutes against 150,
+       leaving no room for the model.
      - serious
      - Open. At most four runs at once (from six) saved 10 CPU-minutes. Lumping the coupling capacitors
        to ground saved a fifth of a run but moved the read at ``ss_cold`` by 35 ps, so it is not used.

@@ -42,16 +42,16 @@ its own, replayed into its port buffers and clock gate, and `march`, `supply` an
 netlist. The flow figures come from OpenSTA on the routed sequencer, and the sequencer figures from
 Icarus on its RTL and mapped netlist. VWLL is 0.22 V, 20 mV low at `ss_cold` and `fs_cold` and 20 mV
 high at `ff_hot` and `sf_hot`. The schematic column gives the figures of the sign-off before the
-column was drawn (commit 0ebc1f7), with the column's schematic, a 9 fF bit-line wire estimate and
-150 fF on READ.
+column was drawn (commit 0ebc1f7), with the column's schematic, a 9 fF bit-line wire estimate,
+150 fF on READ, and the sequencer and strobe buffers of that time with the kit's SPICE cells.
 
 | Row | Limit | Worst, extracted column | At | Worst, schematic column | Status |
 |---|---|---|---|---|---|
-| read_access | at most 4 ns | 3.85 ns | ss_cold | 3.67 ns | met |
-| read_access_stretch | at most 3 ns at tt | 3.37 ns | tt | 3.20 ns | missed (stretch) |
-| sample_access (project's own) | at most 4 ns | 3.95 ns | ss_cold, sample 10 | 3.78 ns | met |
-| sense_margin | at least 120 mV | 158 mV | ss_cold, sample 10 | 162 mV | met |
-| sense_margin_untrimmed | at least 120 mV | 134 mV | ss_cold, sample 10 | 141 mV | met (stretch) |
+| read_access | at most 4 ns | 3.86 ns | ss_cold | 3.67 ns | met |
+| read_access_stretch | at most 3 ns at tt | 3.33 ns | tt | 3.20 ns | missed (stretch) |
+| sample_access (project's own) | at most 4 ns | 3.90 ns | ss_cold, sample 10 | 3.78 ns | met |
+| sense_margin | at least 120 mV | 164 mV | ss_cold, sample 10 | 162 mV | met |
+| sense_margin_untrimmed | at least 120 mV | 139 mV | ss_cold, sample 10 | 141 mV | met (stretch) |
 | checkerboard_errors | at most 0 | 0 | every corner | 0 | met |
 | function_typical | at least 512 | 512 | tt | 512 | met |
 | function | at least 512 | 512 | every corner | 512 | met |
@@ -61,23 +61,26 @@ column was drawn (commit 0ebc1f7), with the column's schematic, a 9 fF bit-line 
 | hold_q0_3sigma (project's own) | at most 0.2 V | 0.028 V | fs_cold, 0 C, 1.98 V | 0.029 V | met |
 | hold_q0_active (project's own) | at most 0.2 V | 0.116 V | fs_cold, 0 C, 1.98 V | 0.116 V | met |
 | column_hold_q0 (`signoff/column.toml`) | at most 0.2 V | 0.013 V | fs, 0 C, 1.98 V | | met |
-| read_current | at most 400 uA | 393 uA | tt | 330 uA | met |
-| standby_current | at most 2 uA | 1.59 uA | tt, 85 C, 1.98 V, VWLL +20 mV | 1.39 uA | met |
+| read_current | at most 400 uA | 396 uA | tt | 330 uA | met |
+| standby_current | at most 2 uA | 1.71 uA | tt, 85 C, 1.98 V, VWLL +20 mV | 1.39 uA | met |
 | model_access | at most 15% | not measured | | | open, no model yet |
 | sequencer_bench | at most 0 | 0 | | RTL | met |
 | sequencer_reset | at most 0 | 0 | | RTL and mapped netlist | met |
 | flow_violations | at most 0 | 0 | | routed layout | met |
 | flow_period | at most 2.5 ns | 2.5 ns | | routed layout | met |
 | flow_derate | at least 5% | 5% | | routed layout | met |
-| flow_setup_slow | at least 0 | 0.05 ns | flow slow corner | routed layout | met |
-| flow_hold_slow | at least 0 | 0.225 ns | flow slow corner | routed layout | met |
-| flow_setup_fast | at least 0 | 0.788 ns | flow fast corner | routed layout | met |
-| flow_hold_fast | at least 0 | 0.140 ns | flow fast corner | routed layout | met |
+| flow_setup_slow | at least 0 | 0.094 ns | flow slow corner | routed layout | met |
+| flow_hold_slow | at least 0 | 0.159 ns | flow slow corner | routed layout | met |
+| flow_setup_fast | at least 0 | 0.783 ns | flow fast corner | routed layout | met |
+| flow_hold_fast | at least 0 | 0.122 ns | flow fast corner | routed layout | met |
 
 The hold rows and `hold_q0_active` are DC figures, on which wire capacitance has no bearing, and
-`hold_q0_active` simulates the bit cell's schematic. Standby was 1.39 uA on the extracted column with
-the first cut of the sense amplifier's layout and is 1.59 uA with the second, 12 nA more a column in
-the periphery at 85 C. Its cause within the sense amplifier has not been traced.
+`hold_q0_active` simulates the bit cell's schematic. Standby is 1.71 uA. It was 1.39 uA on the
+extracted column with the first cut of the sense amplifier's layout and 1.59 uA with the second, 12 nA
+more a column in the periphery at 85 C, whose cause within the sense amplifier has not been traced.
+The read-path changes for the kit cells as drawn (one clock buffer, WLEN high at idle, larger
+word-line drivers and strobe buffers) added 0.12 uA in the periphery, which has not been split
+among them.
 
 Every figure at every corner on the extracted column, from the same run. Margins and sample access
 are the range over the 10 mismatch samples, hold is the range over 0 and 85 C and 1.62 and 1.98 V at
@@ -89,27 +92,27 @@ table was typed out by `scripts/results_table.py` from the run's `spec/values.cs
 | checkerboard_errors |  | 0 | 0 | 0 | 0 | 0 |
 | function_typical |  | 512 |  |  |  |  |
 | function |  | 512 | 512 | 512 | 512 | 512 |
-| read_current | uA | 393.2 |  |  |  |  |
-| standby_current | uA | 1.588 |  |  |  |  |
-| read_access | ns | 3.372 | 3.845 | 3.162 | 3.598 | 3.261 |
-| read_access_stretch | ns | 3.372 |  |  |  |  |
-| sense_margin | mV | 370.2 to 401 | 158.4 to 198.7 | 425.8 to 447.8 | 177.2 to 218.2 | 399.1 to 421.2 |
-| sense_margin_untrimmed | mV | 355.4 to 376 | 134.3 to 167.6 | 427.1 to 449.1 | 153.2 to 187 | 399.7 to 421.8 |
+| read_current | uA | 395.6 |  |  |  |  |
+| standby_current | uA | 1.707 |  |  |  |  |
+| read_access | ns | 3.335 | 3.862 | 3.132 | 3.596 | 3.229 |
+| read_access_stretch | ns | 3.335 |  |  |  |  |
+| sense_margin | mV | 374.6 to 403.3 | 163.5 to 196.7 | 424.6 to 449.4 | 181.9 to 219.3 | 397.5 to 422.6 |
+| sense_margin_untrimmed | mV | 359.8 to 379.3 | 139.3 to 164 | 425.9 to 450.8 | 157.9 to 188 | 398 to 423.2 |
 | hold_q0 | V | 7.185e-05 to 0.001957 | 0.0001748 to 0.006486 | 2.986e-05 to 0.0006098 | 0.0002838 to 0.01313 | 1.824e-05 to 0.0003163 |
 | sequencer_bench |  | 0 |  |  |  |  |
 | sequencer_reset |  | 0 |  |  |  |  |
 | flow_violations |  | 0 |  |  |  |  |
 | flow_period | ns | 2.5 |  |  |  |  |
 | flow_derate | % | 5 |  |  |  |  |
-| flow_setup_slow | ns | 0.05 |  |  |  |  |
-| flow_hold_slow | ns | 0.2254 |  |  |  |  |
-| flow_setup_fast | ns | 0.7879 |  |  |  |  |
-| flow_hold_fast | ns | 0.1398 |  |  |  |  |
+| flow_setup_slow | ns | 0.094 |  |  |  |  |
+| flow_hold_slow | ns | 0.1589 |  |  |  |  |
+| flow_setup_fast | ns | 0.7826 |  |  |  |  |
+| flow_hold_fast | ns | 0.1224 |  |  |  |  |
 | word_line_errors |  | 0 | 0 | 0 | 0 | 0 |
 | hold_q0_samples | V | 0.0001013 to 0.003581 | 0.0002498 to 0.01223 |  | 0.0004014 to 0.02682 |  |
 | hold_q0_3sigma | V | 9.471e-05 to 0.0038 | 0.0002332 to 0.01297 |  | 0.0003755 to 0.02843 |  |
 | hold_q0_active | V | 0.08471 to 0.09068 | 0.08517 to 0.09209 | 0.08499 to 0.09522 | 0.0913 to 0.1155 | 0.08008 to 0.08999 |
-| sample_access | ns | 3.359 to 3.404 | 3.838 to 3.95 | 3.152 to 3.179 | 3.594 to 3.722 | 3.249 to 3.281 |
+| sample_access | ns | 3.33 to 3.365 | 3.789 to 3.904 | 3.123 to 3.147 | 3.55 to 3.676 | 3.223 to 3.249 |
 
 The same on the schematic column, from the sign-off of commit 0ebc1f7.
 
@@ -131,25 +134,26 @@ The same on the schematic column, from the sign-off of commit 0ebc1f7.
 
 The read path at each corner, from the `access` runs of the same sign-off on the extracted column,
 with the schematic column's figure in brackets (ns from tick 0 at the sequencer's clock pin, bit line
-in V). The read access is the worst of a 1 after a 1, a 0 after a 1, a 0 after a 0 and a 1 after a 0,
+in V). The bracketed figures come from the sign-off of commit 0ebc1f7, whose sequencer had a
+three-stage clock tree and took its kit cells from the kit's SPICE. The read access is the worst of a 1 after a 1, a 0 after a 1, a 0 after a 0 and a 1 after a 0,
 each counted from the time after which Q stays on its side of mid-supply. Q never left its side on the
 repeated reads.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| word line at the far column | 1.15 (1.13) | 1.73 (1.69) | 0.90 (0.87) | 1.39 (1.35) | 1.04 (1.00) |
-| SAE at the far column | 2.76 (2.73) | 2.88 (2.83) | 2.71 (2.68) | 2.81 (2.77) | 2.74 (2.71) |
-| read of 1 after 0 | 3.04 (2.96) | 3.85 (3.67) | 2.89 (2.83) | 3.60 (3.46) | 2.94 (2.87) |
-| read of 0 after 1 | 3.37 (3.20) | 3.83 (3.56) | 3.16 (3.04) | 3.57 (3.36) | 3.26 (3.11) |
-| SAE to Q, 1 after 0 | 0.275 (0.230) | 0.961 (0.834) | 0.177 (0.149) | 0.791 (0.690) | 0.195 (0.163) |
-| SAE to Q, 0 after 1 | 0.609 (0.473) | 0.945 (0.725) | 0.448 (0.352) | 0.765 (0.590) | 0.517 (0.405) |
-| lowest Q of a repeated 1 | 1.794 (1.799) | 1.614 (1.615) | 1.974 (1.978) | 1.615 (1.607) | 1.973 (1.978) |
-| bit line of a 1 at SAE | 1.011 (1.013) | 0.777 (0.781) | 1.234 (1.236) | 0.789 (0.791) | 1.234 (1.235) |
-| bit-line ceiling of a 1 | 1.062 (1.082) | 0.827 (0.837) | 1.308 (1.333) | 0.828 (0.844) | 1.312 (1.339) |
-| bit line of a 0 at SAE | 0.126 (0.116) | 0.104 (0.095) | 0.145 (0.136) | 0.101 (0.092) | 0.147 (0.138) |
+| word line at the far column | 1.107 (1.13) | 1.772 (1.69) | 0.863 (0.87) | 1.365 (1.35) | 0.982 (1.00) |
+| SAE at the far column | 2.753 (2.73) | 2.889 (2.83) | 2.699 (2.68) | 2.813 (2.77) | 2.724 (2.71) |
+| read of 1 after 0 | 3.017 (2.96) | 3.862 (3.67) | 2.873 (2.83) | 3.596 (3.46) | 2.918 (2.87) |
+| read of 0 after 1 | 3.335 (3.20) | 3.781 (3.56) | 3.132 (3.04) | 3.531 (3.36) | 3.229 (3.11) |
+| SAE to Q, 1 after 0 | 0.264 (0.230) | 0.973 (0.834) | 0.174 (0.149) | 0.783 (0.690) | 0.193 (0.163) |
+| SAE to Q, 0 after 1 | 0.582 (0.473) | 0.892 (0.725) | 0.433 (0.352) | 0.718 (0.590) | 0.505 (0.405) |
+| lowest Q of a repeated 1 | 1.794 (1.799) | 1.614 (1.615) | 1.974 (1.978) | 1.615 (1.607) | 1.974 (1.978) |
+| bit line of a 1 at SAE | 1.012 (1.013) | 0.773 (0.781) | 1.243 (1.236) | 0.789 (0.791) | 1.242 (1.235) |
+| bit-line ceiling of a 1 | 1.062 (1.082) | 0.826 (0.837) | 1.310 (1.333) | 0.830 (0.844) | 1.315 (1.339) |
+| bit line of a 0 at SAE | 0.124 (0.116) | 0.101 (0.095) | 0.146 (0.136) | 0.099 (0.092) | 0.148 (0.138) |
 
-Standby at tt, 85 C, 1.98 V with VWLL 20 mV high is 1.59 uA with every cell storing 1 (0.72 uA of it
-the array, taken from a lone cell times 256, and 2.6 nA the sequencer) and 0.91 uA with every cell
+Standby at tt, 85 C, 1.98 V with VWLL 20 mV high is 1.71 uA with every cell storing 1 (0.72 uA of it
+the array, taken from a lone cell times 256, and 2.8 nA the sequencer) and 1.03 uA with every cell
 storing 0. The cold corners' access budget, with the 0 deadline and the slowest 1 of the mismatch
 samples, is in the design notes, from the schematic column.
 
@@ -178,32 +182,33 @@ estimate (`bl_cap` at tt). The layout and its figures are in the design notes (d
 
 Each bench's CPU time against its allocation. The allocations add up to 150 CPU-minutes and kept 20
 of them for the drawn column's check and the real-number model. The measured times are those of the
-clean-clone run of `.ci/run` of commit bf149bc, whose figures equal those above, where every ngspice
+clean-clone run of `.ci/run` of commit ed7d21c, whose figures are those above, where every ngspice
 run used one thread and four ran at once on eight cores. A deck's time is taken from the first file
 of its run folder to the last, which is its CPU time within a few percent, and `margin` prints the
 CPU time of every sample.
 
 | Bench | Runs in CI | Allocation (CPU-min) | Measured, one run | Measured, all runs (CPU-min) |
 |---|---|---|---|---|
-| `march` | 5 corners | 50 (10 a corner) | 716 to 747 s | 60.6 |
-| `access` | 5 corners | 15 (3 a corner) | 182 to 203 s | 15.9 |
-| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 59.7 s a sample on average, 72.7 s at most | 49.7 |
-| `supply` | tt | 4 | 263 s | 4.4 |
-| `standby` | tt at 85 C, 1.98 V | 6 | 392 s | 6.5 |
-| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | under 1 s | 2.1 |
+| `march` | 5 corners | 50 (10 a corner) | 947 to 996 s | 81.0 |
+| `access` | 5 corners | 15 (3 a corner) | 213 to 241 s | 19.0 |
+| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 88 s a sample on average, 108 s at most | 72.9 |
+| `supply` | tt | 4 | 393 s | 6.5 |
+| `standby` | tt at 85 C, 1.98 V | 6 | 604 s | 10.1 |
+| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | under 1 s | 2.5 |
 | `hold_active` | 5 corners by 2 points | 1 | 0.4 s | 0.1 |
-| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | `signoff/column.toml` about 15 s | 2.5, the rest of the run |
+| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | `signoff/column.toml` about 15 s | 3.9, the rest of the run |
 | drawn column (in the benches above), model | | 20 | model not built | |
 
-The whole `.ci/run` on that clean clone took 141.8 CPU-minutes (8,341.3 s user and 167.5 s system,
-from `/usr/bin/time`) and 36.4 minutes on eight cores with four runs at once. That is within the 150
-allowed but leaves 8 of the 20 kept for the model, and the march, access and margin are over their
-allocations. The same simulations in the clean-clone run of commit a17b859 took 152.4 CPU-minutes,
-so the machine's speed moved the total by 7% between two runs of equal work. On a machine of two cores
-the work takes about 75 minutes. The extracted column made every whole-macro run slower: an access
-run at tt took 191 s against 153 s on the schematic column (two runs at once), and the march at tt took
-716 to 755 s, about the 12 minutes that a run at tt may take. The cost and what was tried against it
-are in the design notes (drawn far column, run time).
+The whole `.ci/run` on that clean clone took 196.0 CPU-minutes (11,549.4 s user and 209.8 s system,
+from `/usr/bin/time`) and 50.8 minutes on eight cores with four runs at once. That is 46 CPU-minutes
+over the 150 allowed, with nothing left for the model, and the CPU budget is not met. On a machine of
+two cores the work takes about 100 minutes. Every whole-macro run grew when the kit cells of the
+sequencer and the benches became their extraction from the kit's layout: against the clean-clone run
+of commit bf149bc (141.8 CPU-minutes), the march took 81.0 CPU-minutes instead of 60.6, the margin
+samples 88 s instead of 59.7 s, the access runs 19.0 instead of 15.9, `standby` 604 s instead of
+392 s and `supply` 393 s instead of 263 s. The extracted kit cells carry the same transistors as the
+kit's SPICE, with junction areas and 15 to 96 wiring capacitors a cell. What was tried against the
+cost of the drawn column is in the design notes (drawn far column, run time).
 
 `margin` runs the sequencer's logic apart from the read path and replays it there, `access` reads a
 preset array through the part of the routed sequencer that a read uses, the march runs with a looser

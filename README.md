@@ -75,7 +75,9 @@ column was drawn (commit 0ebc1f7), with the column's schematic, a 9 fF bit-line 
 | flow_hold_fast | at least 0 | 0.122 ns | flow fast corner | routed layout | met |
 
 The hold rows and `hold_q0_active` are DC figures, on which wire capacitance has no bearing, and
-`hold_q0_active` simulates the bit cell's schematic. Standby is 1.71 uA. It was 1.39 uA on the
+`hold_q0_active` simulates the bit cell's schematic. The hold figures are DC points with gmin set to
+1e-15 S, because the default 1e-12 S across every junction is larger than the leakage that holds a
+stored 0. Standby is 1.71 uA. It was 1.39 uA on the
 extracted column with the first cut of the sense amplifier's layout and 1.59 uA with the second, 12 nA
 more a column in the periphery at 85 C, whose cause within the sense amplifier has not been traced.
 The read-path changes for the kit cells as drawn (one clock buffer, WLEN high at idle, larger
@@ -246,12 +248,12 @@ printed with the run.
 
 | Pin | Direction | Description |
 |---|---|---|
-| `clk` | input | 400 MHz clock of the sequencer |
+| `clk` | input | 400 MHz clock of the sequencer, 50% duty cycle, at which every figure was taken. Both edges are used. |
 | `rst_n` | input | asynchronous reset, active low, to the idle state, released only while `en` is low |
 | `en`, `we` | input | registered at the rising edge of `clk` that starts a cycle |
 | `A[3:0]` | input | word address, registered at that edge |
 | `D[15:0]` | input | write data, registered at that edge |
-| `Q[15:0]` | output | read data, held until the next read's sense enable |
+| `Q[15:0]` | output | read data, held until the next read's sense enable. The figures hold for a load of 11.7 fF on each pin (one `sky130_fd_sc_hd__dfxtp_1` D input and 10 fF of wire). |
 | `TRIM[1:0]` | input | sense-amplifier trip code, static |
 | `VDD` | supply | 1.62 to 1.98 V |
 | `VWLL` | supply | 0.22 V within 20 mV, the idle level of the word lines |
@@ -274,9 +276,12 @@ The slow corner is `ss_100C_1v60` and the fast `ff_n40C_1v95`. Q is valid from t
 on. Before it, Q may move, and on a read of the value that Q already holds it may dip briefly. `en`
 must be low for a whole cycle before the clock stops or `rst_n` is asserted.
 
-VWLL sinks the current that the word-line drivers pull from the idle word lines. It sank 16.5 uA
-during continuous checkerboard reads at tt, 1.8 V (`supply`) and 0.17 uA in standby at tt, 85 C,
-1.98 V (`standby`), and sourced no current in either run.
+VWLL both sinks and sources current within a read cycle, so its supply must do both. When DIS rises
+and grounds the bit lines, their coupling pulls the idle word lines below VWLL, and the drivers' nfets
+refill them from it. In the `supply` run at tt, 1.8 V it sourced up to 0.48 mA about 1 ns after the
+fall of tick 2, 0.11 pC a cycle, and sank 0.22 pC a cycle. That run caps its step at 200 ps, which was
+checked against a 10 ps step for the VDD charge only. In standby at tt, 85 C, 1.98 V VWLL sank
+0.34 uA (`standby`).
 
 ## Layout of the repository
 

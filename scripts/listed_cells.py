@@ -9,19 +9,16 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fri5t.prune import joined_lines  # noqa: E402
+
 KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
 
 
 def instantiated(path):
     cells = set()
-    lines = Path(path).read_text().splitlines()
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
+    for line in joined_lines(Path(path).read_text()):
         words = line.split()
         if words and words[0][0] in "Xx":
             names = [word for word in words[1:] if "=" not in word]

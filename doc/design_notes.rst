@@ -357,8 +357,12 @@ Every run read all 512 bits right 9 ns after each edge and found no word-line er
 the march judges. None of the coarser runs holds the bounds of the step comparison (20 ps on a valid
 time, 5 mV on the bit line at SAE), so the march prints no timing and no bit-line figure, and read
 timing is judged only by ``access`` and ``margin``, whose steps are fine while the latch resolves.
-The march runs with the 200 ps cap and ``trtol=15``, which keeps its run at ``tt`` under 12 minutes.
-A reltol of 2e-3 saved another 8% but moved the bit line of a 1 by 17 mV, and is not used.
+The march runs with the 200 ps cap and ``trtol=15``. A reltol of 2e-3 saved another 8% but moved the
+bit line of a 1 by 17 mV, and is not used.
+
+``standby`` allows twice the default truncation error as well, since its figures are taken with the
+clock stopped, where the step sits at its 10 ns cap. At ``tt`` its figures came out the same to six
+digits with 20,676 Newton iterations against 25,256.
 
 ``supply`` judges the charge drawn over 16 reads. At ``tt`` it read 328.112 uA with a 10 ps step
 (803 CPU-seconds), 328.756 uA with ngspice's default 50 ps cap and 330.124 uA with a 200 ps cap
@@ -742,6 +746,21 @@ Run time
    On average the trip sweeps took 6 s, the trim pair 16 s (its logic run 7 s) and the reads at the
    corner 44 s, of which 17.5 s went to the logic run at 10 ps and 26.4 s to the read run. With the
    bench's drivers the logic run held 844 transistors and the read run 596 at that time.
+
+   The replayed waveforms are PWL sources, whose corners, 10 to 20 ps apart on every edge, are
+   breakpoints, and after each of them ngspice restarts with a tenth of the gap. Written as B sources'
+   ``pwl`` of time, which set no breakpoints, they gave the same figures within 4.2 ps of access,
+   0.02 mV on the bit line at SAE, 1.4 mV on the lowest Q of a repeated 1 and 1.0 mV on the trim
+   pair's bit line over the 10 samples of ``signoff sim signoff/fri5t.toml margin --corner ss_cold``,
+   and the reads of sample 1 took 12,172 Newton iterations against 16,677. But the B sources took so
+   long to evaluate that the read run took only 11% less CPU time and the trim pair's 15% more (the
+   decks of sample 1 side by side as ngspice), so the replay stays a PWL source.
+
+   The trip sweeps of sample 1 at ``ss_cold`` took 17,618 iterations, about 57 a point, most of them
+   in the fine sweeps near the trip, where the sense node's gain is highest. A fine sweep of 2 mV
+   either side of the coarse crossing in 0.5 mV steps gave the same trips to 0.1 uV with 7,666
+   iterations, but at 1.8 V and 25 C the coarse crossing of code 1 lay 5 mV from the fine one, outside
+   that span, so the sweeps keep their 20 mV span.
 
 Drawn far column
 ----------------

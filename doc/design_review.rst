@@ -323,8 +323,9 @@ notes and the README come from the clean-clone ``.ci/run`` of commit a17b859.
        another 20 to 55%. The clean-clone CI run of commit ed7d21c took 196.0 CPU-minutes against 150,
        leaving no room for the model.
      - serious
-     - Open. At most four runs at once (from six) saved 10 CPU-minutes. Lumping the coupling capacitors
-       to ground saved a fifth of a run but moved the read at ``ss_cold`` by 35 ps, so it is not used.
+     - Open, listed in ``signoff/pending``. At most four runs at once (from six) saved 10 CPU-minutes,
+       and ``trtol=15`` a fifth of the standby run. Lumped coupling capacitors, a smooth clock in the
+       march and breakpoint-free replays in ``margin`` were tried and not used (design notes).
      - The CPU table in the README, from the clean-clone run.
 
 Findings on the kit cells as drawn

@@ -243,7 +243,9 @@ judged read of ``access`` an idle source puts a breakpoint every 18 ps from 2.6 
 cycle's edge, which spans SAE's arrival at the far column and the latch's close at every corner.
 ngspice restarts after each breakpoint at a tenth of the gap and at most doubles its step, so no step
 there exceeds 10 ps, and ``access`` fails if one does. Breakpoints 10 ps apart gave the same figures with 2.9 times
-the points of a run without them, and 20 ps apart let one step reach 10.7 ps.
+the points of a run without them, and 20 ps apart let one step reach 10.7 ps. Two 17 GHz sines on dummy
+capacitors, as in ``margin``, held the step under 8.2 ps at ``tt`` with 22% fewer time points and the
+same figures within 0.5 ps, but took only 4% less CPU time, and are not used.
 
 The options were compared at ``fs_cold`` on the access deck (routed sequencer) against a run with a
 10 ps step everywhere and the default tolerances. The criteria are those of the step check: access
@@ -307,9 +309,10 @@ fine span, and no row depends on it. Looser tolerances and device bypass were re
 although they took 31% off the march. Gear's method made the march 36% slower, and a 1 ns step cap
 took only another 6% off it.
 
-The march was compared at ``tt`` with the same deck at a 10 ps step and default tolerances. Each deck
-ran alone as ngspice on the deck that ``signoff sim signoff/fri5t.toml march --corner tt`` writes,
-with the far column's bit line and SAE saved as well, while seven other simulations shared the machine.
+Before the kit cells were simulated as drawn, the march was compared at ``tt`` with the same deck at a
+10 ps step and default tolerances. Each deck ran alone as ngspice on the deck that ``signoff sim
+signoff/fri5t.toml march --corner tt`` writes, with the far column's bit line and SAE saved as well,
+while seven other simulations shared the machine.
 The differences are the largest over the march's reads of the far column. A valid time is that of
 ``access``, from tick 0 until Q stays on its side, over the reads whose bit differs from the one
 before. No read of the far column repeats its bit in the march.
@@ -359,6 +362,57 @@ time, 5 mV on the bit line at SAE), so the march prints no timing and no bit-lin
 timing is judged only by ``access`` and ``margin``, whose steps are fine while the latch resolves.
 The march runs with the 200 ps cap and ``trtol=15``. A reltol of 2e-3 saved another 8% but moved the
 bit line of a 1 by 17 mV, and is not used.
+
+Each corner of the clock's PULSE is a breakpoint, after which ngspice restarts with a tenth of the gap
+to the next one, so every tick of the march starts four runs of steps of a few picoseconds. The march
+was run at ``tt`` with the clock as a tanh of a sine instead, with the same edges at the same moments
+and the same 80 ps from 10% to 90%. The table compares it on the deck of the current design that
+``signoff sim signoff/fri5t.toml march --corner tt`` writes, with the far column's bit line and SAE
+saved, each deck run as ngspice with the bench's start-up file beside one to three other runs. The
+differences are the largest over the march's reads of the far column, against the run with a 10 ps
+step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - Time points
+     - CPU (s)
+     - Bit line of a 1 at SAE
+     - Bit line of a 0 at SAE
+   * - PULSE clock, 10 ps step, default tolerances
+     - 231,032
+     - 68,914
+     - 5,332
+     - reference, 1.016 V at least
+     - reference, 0.124 V at most
+   * - PULSE clock, 200 ps cap, ``trtol=15`` (the march)
+     - 44,983
+     - 7,923
+     - 1,235
+     - 17.1 mV
+     - 6.9 mV
+   * - Smooth clock, 200 ps cap, ``trtol=15``
+     - 31,968
+     - 4,229
+     - 851
+     - 23.3 mV
+     - 67.8 mV
+   * - Smooth clock, 200 ps cap, default ``trtol``
+     - 44,731
+     - 7,101
+     - 975
+     - 26.0 mV
+     - 10.8 mV
+
+Every run read all 512 bits right with no word-line error. The smooth clock saves iterations only
+where it lets the step grow past what the bit line needs, and with the default ``trtol`` it saved
+none, so the march keeps the PULSE. Part of the march's difference comes from SAE's edge, found
+between coarse points up to 84 ps off. At the reference run's SAE its bit line differs by 10.8 mV for
+a 1 and 7.1 mV for a 0, while the smooth clock's 67.9 mV for a 0 stays. With the same clock
+``standby`` gave the same figures and ``supply`` read 0.9% more current, since its charge follows the
+step (below).
 
 ``standby`` allows twice the default truncation error as well, since its figures are taken with the
 clock stopped, where the step sits at its 10 ns cap. At ``tt`` its figures came out the same to six

@@ -245,7 +245,7 @@ ngspice restarts after each breakpoint at a tenth of the gap and at most doubles
 there exceeds 10 ps, and ``access`` fails if one does. Breakpoints 10 ps apart gave the same figures with 2.9 times
 the points of a run without them, and 20 ps apart let one step reach 10.7 ps. Two 17 GHz sines on dummy
 capacitors, as in ``margin``, held the step under 8.2 ps at ``tt`` with 22% fewer time points and the
-same figures within 0.5 ps, but took only 4% less CPU time, and are not used.
+same figures within 0.5 ps and 0.3 mV, but took only 4% less CPU time, and are not used.
 
 The options were compared at ``fs_cold`` on the access deck (routed sequencer) against a run with a
 10 ps step everywhere and the default tolerances. The criteria are those of the step check: access

@@ -320,8 +320,8 @@ notes and the README come from the clean-clone ``.ci/run`` of commit a17b859.
      - ``signoff run signoff/column.toml``: drc, lvs and the fault, which the LVS catches.
    * - L7
      - The extracted column made the whole-macro runs 25 to 40% slower, and the kit cells as drawn
-       another 20 to 55%. The clean-clone CI run of commit ed7d21c took 196.0 CPU-minutes against 150,
-       leaving no room for the model.
+       another 20 to 55%. The clean-clone CI run of commit 5af32af took 194.3 CPU-minutes against 150
+       (98.3 minutes on two cores), leaving no room for the model.
      - serious
      - Open, listed in ``signoff/pending``. At most four runs at once (from six) saved 10 CPU-minutes,
        and ``trtol=15`` a fifth of the standby run. Lumped coupling capacitors, a smooth clock in the

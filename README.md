@@ -184,39 +184,39 @@ estimate (`bl_cap` at tt). The layout and its figures are in the design notes (d
 
 Each bench's CPU time against its allocation. The allocations add up to 150 CPU-minutes and kept 20
 of them for the drawn column's check and the real-number model. The measured times are those of the
-clean-clone run of `.ci/run` of commit ed7d21c, whose figures are those above, where every ngspice
-run used one thread and four ran at once on eight cores. A deck's time is taken from the first file
-of its run folder to the last, which is its CPU time within a few percent, and `margin` prints the
-CPU time of every sample.
+clean-clone run of `.ci/run` of commit 5af32af, whose figures are those above, held to two cores with
+`taskset -c 0,1`, so that `make` ran two simulations at once, each on one thread. A deck's time is
+taken from the first file of its run folder to the last, which is its CPU time within a few percent,
+and `margin` prints the CPU time of every sample.
 
 | Bench | Runs in CI | Allocation (CPU-min) | Measured, one run | Measured, all runs (CPU-min) |
 |---|---|---|---|---|
-| `march` | 5 corners | 50 (10 a corner) | 947 to 996 s | 81.0 |
-| `access` | 5 corners | 15 (3 a corner) | 213 to 241 s | 19.0 |
-| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 88 s a sample on average, 108 s at most | 72.9 |
-| `supply` | tt | 4 | 393 s | 6.5 |
-| `standby` | tt at 85 C, 1.98 V | 6 | 604 s | 10.1 |
-| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | under 1 s | 2.5 |
-| `hold_active` | 5 corners by 2 points | 1 | 0.4 s | 0.1 |
-| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | `signoff/column.toml` about 15 s | 3.9, the rest of the run |
+| `march` | 5 corners | 50 (10 a corner) | 908 to 1,053 s | 83.7 |
+| `access` | 5 corners | 15 (3 a corner) | 212 to 242 s | 19.4 |
+| `margin` | 5 corners by 10 samples | 48 (58 s a sample) | 85 s a sample on average, 107 s at most | 71.2 |
+| `supply` | tt | 4 | 367 s | 6.1 |
+| `standby` | tt at 85 C, 1.98 V | 6 | 481 s | 8.0 |
+| `hold` | 5 corners by 4 points, and 3 corners by 2 points by 30 samples | 2 | under 1 s | 1.8 |
+| `hold_active` | 5 corners by 2 points | 1 | under 1 s | 0.1 |
+| `sequencer`, `flow`, build, pytest, faults, `signoff/column.toml` | one each | 4 | | 4.0, the rest of the run |
 | drawn column (in the benches above), model | | 20 | model not built | |
 
-The whole `.ci/run` on that clean clone took 196.0 CPU-minutes (11,549.4 s user and 209.8 s system,
-from `/usr/bin/time`) and 50.8 minutes on eight cores with four runs at once. That is 46 CPU-minutes
-over the 150 allowed, with nothing left for the model, and the CPU budget is not met. On a machine of
-two cores the work takes about 100 minutes. Every whole-macro run grew when the kit cells of the
-sequencer and the benches became their extraction from the kit's layout: against the clean-clone run
-of commit bf149bc (141.8 CPU-minutes), the march took 81.0 CPU-minutes instead of 60.6, the margin
-samples 88 s instead of 59.7 s, the access runs 19.0 instead of 15.9, `standby` 604 s instead of
-392 s and `supply` 393 s instead of 263 s. The extracted kit cells carry the same transistors as the
-kit's SPICE, with junction areas and 15 to 96 wiring capacitors a cell. What was tried against the
-cost of the drawn column is in the design notes (drawn far column, run time).
+The whole `.ci/run` on that clean clone took 194.3 CPU-minutes (11,471.2 s user and 188.4 s system,
+from `/usr/bin/time`) and 98.3 minutes on the two cores. That is 44 CPU-minutes over the 150 allowed,
+with nothing left for the model, so the CPU budget is not met, and `signoff/pending` lists it as
+`ci_cpu`. The run fits the 120 minutes of a two-core machine with 22 minutes to spare. Every
+whole-macro run grew when the kit cells of the sequencer and the benches became their extraction from
+the kit's layout: against the clean-clone run of commit bf149bc (141.8 CPU-minutes), the march took
+83.7 CPU-minutes instead of 60.6, the margin samples 85 s instead of 59.7 s, the access runs 19.4
+instead of 15.9 and `supply` 367 s instead of 263 s. The extracted kit cells carry the same
+transistors as the kit's SPICE, with junction areas and 15 to 96 wiring capacitors a cell. What was tried against the cost is in the design notes (simulation cost and time
+step, the margin bench's run time and the drawn far column's run time).
 
 `margin` runs the sequencer's logic apart from the read path and replays it there, `access` reads a
-preset array through the part of the routed sequencer that a read uses, the march runs with a looser
-truncation-error tolerance and `supply` with a 200 ps step cap. What each option cost and changed, and
-its comparison with a 10 ps step, is in the design notes (simulation cost and time step, and the
-margin bench's step comparison and run time).
+preset array through the part of the routed sequencer that a read uses, the march and `standby` run
+with a looser truncation-error tolerance and `supply` with a 200 ps step cap. What each option cost
+and changed, and its comparison with a 10 ps step, is in the design notes (simulation cost and time
+step, and the margin bench's step comparison and run time).
 
 The design choices, and every failure met while building, are in `doc/design_notes.rst`. The plan's
 review, with the run that covers each finding, is in `doc/design_review.rst`.

@@ -17,7 +17,7 @@ Xzero 0 wl_zero 0 vzero 0 fri5t_bitcell
 * Over the long steps of a stopped clock the trapezoidal rule rang on the supply currents, about
 * 0.36 mA from step to step, and left a bias in their average. Gear's method does not ring.
 * The figures are taken with the clock stopped, where the step sits at its cap, so the truncation
-* error may be twice the default, which saves a fifth of the iterations of the writes.
+* error may be twice the default, which saves about a fifth of the run's iterations.
 .option method=gear trtol=15
 .tran 50p {tstop} 0 10n
 .save i(vdd) i(vwll) i(vseq) i(vone) i(vzero)

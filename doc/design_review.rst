@@ -324,8 +324,9 @@ notes and the README come from the clean-clone ``.ci/run`` of commit a17b859.
        (98.3 minutes on two cores), leaving no room for the model.
      - serious
      - Open, listed in ``signoff/pending``. At most four runs at once (from six) saved 10 CPU-minutes,
-       and ``trtol=15`` a fifth of the standby run. Lumped coupling capacitors, a smooth clock in the
-       march and breakpoint-free replays in ``margin`` were tried and not used (design notes).
+       and ``trtol=15`` a fifth of the standby run's iterations. Lumped coupling capacitors, a smooth
+       clock in the march and breakpoint-free replays in ``margin`` were tried and not used (design
+       notes).
      - The CPU table in the README, from the clean-clone run.
 
 Findings on the kit cells as drawn
